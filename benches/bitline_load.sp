@@ -1,0 +1,24 @@
+* bitline pair of an idle column for the sense and offset benches: 16 unselected cells,
+* precharge off, write driver off, and the same wire estimate as the column
+.subckt bitline_load BL BLB VDD VSS
+xcell0 BL BLB VSS VDD VSS bitcell
+xcell1 BL BLB VSS VDD VSS bitcell
+xcell2 BL BLB VSS VDD VSS bitcell
+xcell3 BL BLB VSS VDD VSS bitcell
+xcell4 BL BLB VSS VDD VSS bitcell
+xcell5 BL BLB VSS VDD VSS bitcell
+xcell6 BL BLB VSS VDD VSS bitcell
+xcell7 BL BLB VSS VDD VSS bitcell
+xcell8 BL BLB VSS VDD VSS bitcell
+xcell9 BL BLB VSS VDD VSS bitcell
+xcell10 BL BLB VSS VDD VSS bitcell
+xcell11 BL BLB VSS VDD VSS bitcell
+xcell12 BL BLB VSS VDD VSS bitcell
+xcell13 BL BLB VSS VDD VSS bitcell
+xcell14 BL BLB VSS VDD VSS bitcell
+xcell15 BL BLB VSS VDD VSS bitcell
+xprecharge BL BLB VDD VDD precharge
+xwrite BL BLB VSS VSS VDD VSS write_driver
+cwire_bl BL VSS 5f
+cwire_blb BLB VSS 5f
+.ends bitline_load

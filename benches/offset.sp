@@ -1,0 +1,66 @@
+offset bench: input-referred offset of the sense core at two bitline common modes
+.include cells/sense_core.sp
+.include benches/bitline_load.sp
+.include benches/bitline_tg.sp
+
+* supplies
+vcore vdds 0 {vdd}
+vcell vdd 0 {vdd}
+vlogic vdl 0 {vdd}
+vmirror vdm 0 {vdd}
+
+* bias reference through a pmos mirror
+iref mirror 0 10u
+xmirror_in mirror mirror vdm vdm sg13_lv_pmos w=2u l=2u
+xmirror_out ibias mirror vdds vdds sg13_lv_pmos w=2u l=2u
+
+* split about the common mode, gates open 100 ps before sae
+vbl_source bl_source 0 {vdd}
+vblb_source blb_source 0 {vdd}
+vgate gate_in 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0)
+vgate_b gate_b_in 0 pwl(0 0 1.5n 0 1.55n {vdd})
+vsae sae_in 0 pwl(0 0 1.6n 0 1.65n {vdd})
+xbuf_gate gate gate_in vdl 0 sg13g2_buf_4
+xbuf_gate_b gate_b gate_b_in vdl 0 sg13g2_buf_4
+xbuf_sae sae sae_in vdl 0 sg13g2_buf_4
+xbuf_pae pae vdl vdl 0 sg13g2_buf_4
+xtg_bl bl_source bl gate gate_b vdl 0 bitline_tg
+xtg_blb blb_source blb gate gate_b vdl 0 bitline_tg
+
+* bitlines and the sense path, each decision from reset
+xload bl blb vdd 0 bitline_load
+xcore bl blb ibias pae sae outp outn vdds 0 sense_core
+xout outn outp vdl dout vdds 0 output_latch
+
+* unselected cells hold a checkerboard, so their leakage is balanced
+.ic v(xload.xcell0.q)=0 v(xload.xcell1.q)={vdd} v(xload.xcell2.q)=0 v(xload.xcell3.q)={vdd}
+.ic v(xload.xcell4.q)=0 v(xload.xcell5.q)={vdd} v(xload.xcell6.q)=0 v(xload.xcell7.q)={vdd}
+.ic v(xload.xcell8.q)=0 v(xload.xcell9.q)={vdd} v(xload.xcell10.q)=0 v(xload.xcell11.q)={vdd}
+.ic v(xload.xcell12.q)=0 v(xload.xcell13.q)={vdd} v(xload.xcell14.q)=0 v(xload.xcell15.q)={vdd}
+.ic v(xload.xcell0.qb)={vdd} v(xload.xcell1.qb)=0 v(xload.xcell2.qb)={vdd} v(xload.xcell3.qb)=0
+.ic v(xload.xcell4.qb)={vdd} v(xload.xcell5.qb)=0 v(xload.xcell6.qb)={vdd} v(xload.xcell7.qb)=0
+.ic v(xload.xcell8.qb)={vdd} v(xload.xcell9.qb)=0 v(xload.xcell10.qb)={vdd} v(xload.xcell11.qb)=0
+.ic v(xload.xcell12.qb)={vdd} v(xload.xcell13.qb)=0 v(xload.xcell14.qb)={vdd} v(xload.xcell15.qb)=0
+
+.control
+save v(vdd) v(outp) v(outn)
+op
+let supply = v(vdd)
+set supply_value = $&supply
+set search_stop = 2.8n
+
+set search_common = $supply_value
+.include benches/offset_search.ctl
+set offset_vdd = $search_result
+
+let droop = $supply_value - 0.2
+set search_common = $&droop
+.include benches/offset_search.ctl
+set offset_droop = $search_result
+
+let offset_mv = 1000 * ($offset_vdd)
+let shift_mv = 1000 * abs(($offset_droop) - ($offset_vdd))
+echo "offset_mv = $&offset_mv"
+echo "shift_mv = $&shift_mv"
+.endc
+.end

@@ -1,0 +1,29 @@
+.subckt preamp INP INN OUTP OUTN VBN PAE VDD VSS
+
+* input pair
+xa1 OUTN INP CS VSS sg13_lv_nmos w=3.6u l=0.18u ng=1 ; w/l 20 holds weak inversion, area set by offset and bitline load
+xa2 OUTN INP CS VSS sg13_lv_nmos w=3.6u l=0.18u ng=1 ; four a side average the length mismatch
+xa3 OUTN INP CS VSS sg13_lv_nmos w=3.6u l=0.18u ng=1
+xa4 OUTN INP CS VSS sg13_lv_nmos w=3.6u l=0.18u ng=1
+xb1 OUTP INN CS VSS sg13_lv_nmos w=3.6u l=0.18u ng=1
+xb2 OUTP INN CS VSS sg13_lv_nmos w=3.6u l=0.18u ng=1
+xb3 OUTP INN CS VSS sg13_lv_nmos w=3.6u l=0.18u ng=1
+xb4 OUTP INN CS VSS sg13_lv_nmos w=3.6u l=0.18u ng=1
+
+* triode loads
+xlp OUTP VSS VDD VDD sg13_lv_pmos w=1.33u l=1u ng=1 ; about 10 kohm at tt, long l narrows the fs to ff spread
+xln OUTN VSS VDD VDD sg13_lv_pmos w=1.33u l=1u ng=1
+
+* tail, four bias units
+xt1 CS VBN TAIL VSS sg13_lv_nmos w=2u l=1u ng=1 ; long l for output resistance
+xt2 CS VBN TAIL VSS sg13_lv_nmos w=2u l=1u ng=1
+xt3 CS VBN TAIL VSS sg13_lv_nmos w=2u l=1u ng=1
+xt4 CS VBN TAIL VSS sg13_lv_nmos w=2u l=1u ng=1
+
+* enable switch
+* The switch sits below the tail so that its gate sees the full supply, which
+* keeps its drop near 4 mV. The bias block carries a matching unit.
+xs1 TAIL PAE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; one unit per 10 uA
+xs2 TAIL PAE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+
+.ends preamp

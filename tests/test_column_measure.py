@@ -1,0 +1,141 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import column_measure  # noqa: E402
+
+VDD = 1.2
+WORDS = 16
+STEP = 10e-12
+
+
+def waveforms(access=0.8e-9, wrong=(), late=(), current=-20e-6, bl_low=0.0):
+    """Sixteen writes then sixteen reads, 3 ns an operation, read k's word line at 51.5 + 3k ns."""
+    count = int(100e-9 / STEP) + 1
+    time = [i * STEP for i in range(count)]
+    columns = {"time": time, "v(vdd)": [VDD] * count, "i(vsense)": [current] * count}
+
+    def pulse(start, width):
+        return [VDD if start <= t < start + width else 0.0 for t in time]
+
+    for word in range(WORDS):
+        write, read = pulse(3.5e-9 + 3e-9 * word, 1e-9), pulse(51.5e-9 + 3e-9 * word, 1e-9)
+        columns[f"v(wl{word})"] = [max(a, b) for a, b in zip(write, read)]
+
+    edges = [(51.5e-9 + 3e-9 * word + (access if word not in late else 3.5e-9), word) for word in range(WORDS)]
+    dout = []
+    for t in time:
+        level = 0.0
+        for edge, word in sorted(edges):
+            if edge <= t:
+                bit = column_measure.expected_bit(word)
+                level = VDD * (1 - bit if word in wrong else bit)
+        dout.append(level)
+    columns["v(dout)"] = dout
+    columns["v(xdut.bl)"] = [VDD - bl_low] * count
+    columns["v(xdut.blb)"] = [VDD] * count
+    return columns
+
+
+def write_table(path, columns):
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns.values()):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def test_known_access_energy_and_precharge():
+    figures, missing = column_measure.measure(waveforms(access=0.8e-9, current=-20e-6, bl_low=0.015))
+    assert missing == []
+    assert figures["errors"] == 0
+    assert figures["access_ns"] == pytest.approx(0.8, abs=0.02)
+    # 20 uA at 1.2 V over one 3 ns read
+    assert figures["energy_fj"] == pytest.approx(72.0, rel=0.02)
+    assert figures["precharge_mv"] == pytest.approx(15.0, abs=0.5)
+
+
+def test_slowest_read_sets_access_in_either_order():
+    slow_first = waveforms(access=0.8e-9)
+    figures, _ = column_measure.measure(slow_first)
+    assert figures["access_ns"] == pytest.approx(0.8, abs=0.02)
+    for late_word in (0, 15):
+        columns = waveforms(access=0.6e-9)
+        columns_slow = waveforms(access=1.4e-9)
+        mixed = dict(columns)
+        start, stop = 51.5e-9 + 3e-9 * late_word, 51.5e-9 + 3e-9 * (late_word + 1)
+        mixed["v(dout)"] = [
+            slow if start <= t < stop else fast
+            for t, fast, slow in zip(columns["time"], columns["v(dout)"], columns_slow["v(dout)"])
+        ]
+        figures, missing = column_measure.measure(mixed)
+        assert missing == []
+        assert figures["access_ns"] == pytest.approx(1.4, abs=0.02)
+
+
+def test_wrong_read_counts_and_loses_its_crossing():
+    figures, missing = column_measure.measure(waveforms(wrong=(5,)))
+    assert figures["errors"] >= 1
+    assert 5 in missing
+    assert "access_ns" not in figures
+
+
+def test_crossing_outside_window_is_missing():
+    figures, missing = column_measure.measure(waveforms(late=(7,)))
+    assert missing == [7]
+    assert "access_ns" not in figures
+
+
+def test_energy_sign_follows_supply_current():
+    figures, _ = column_measure.measure(waveforms(current=-40e-6))
+    assert figures["energy_fj"] == pytest.approx(144.0, rel=0.02)
+    figures, _ = column_measure.measure(waveforms(current=+40e-6))
+    assert figures["energy_fj"] == pytest.approx(-144.0, rel=0.02)
+
+
+def test_missing_waveform_fails(tmp_path):
+    columns = waveforms()
+    del columns["v(wl3)"]
+    with pytest.raises(ValueError):
+        column_measure.measure(columns)
+
+
+def run_script(folder):
+    return subprocess.run([sys.executable, str(ROOT / "benches/column_measure.py"), str(folder)],
+                          capture_output=True, text=True)
+
+
+def test_script_prints_figures(tmp_path):
+    write_table(tmp_path / "column.dat", waveforms())
+    result = run_script(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "errors = 0" in result.stdout
+    assert "access_ns = " in result.stdout
+
+
+def test_script_fails_on_missing_crossing(tmp_path):
+    write_table(tmp_path / "column.dat", waveforms(wrong=(2,)))
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "access_ns" not in result.stdout
+
+
+def test_script_fails_on_missing_file(tmp_path):
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
+def test_script_fails_on_garbled_file(tmp_path):
+    write_table(tmp_path / "column.dat", waveforms())
+    text = (tmp_path / "column.dat").read_text().splitlines()
+    text[500] = "garbled line"
+    (tmp_path / "column.dat").write_text("\n".join(text) + "\n")
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "=" not in result.stdout

@@ -1,0 +1,83 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import sense_measure  # noqa: E402
+from test_column_measure import write_table  # noqa: E402
+
+VDD = 1.2
+STEP = 5e-12
+SAE = (2.2e-9, 5.7e-9)
+
+
+def waveforms(delays=(100e-12, 150e-12), kick=(0.012, 0.004), swap=False, dout_ok=True):
+    """Two decisions: OUTN falls first, then OUTP, each after its delay; BL dips by kick[0], BLB by kick[1]."""
+    count = int(7.5e-9 / STEP) + 1
+    time = [i * STEP for i in range(count)]
+
+    def high_between(start, stop):
+        return [VDD if start <= t < stop else 0.0 for t in time]
+
+    sae = [max(a, b) for a, b in zip(high_between(SAE[0], SAE[0] + 1.4e-9), high_between(SAE[1], SAE[1] + 1.4e-9))]
+    outn = [VDD - a for a in high_between(SAE[0] + delays[0], SAE[0] + 1.4e-9)]
+    outp = [VDD - a for a in high_between(SAE[1] + delays[1], SAE[1] + 1.4e-9)]
+    if swap:
+        outn, outp = outp, outn
+    dout = high_between(SAE[0] + delays[0] + 60e-12, SAE[1] + delays[1] + 60e-12) if dout_ok else [0.0] * count
+
+    def dipped(level, depth):
+        return [level - depth if any(edge <= t < edge + 0.3e-9 for edge in SAE) else level for t in time]
+
+    return {
+        "time": time, "v(vdd)": [VDD] * count, "v(sae)": sae, "v(outp)": outp, "v(outn)": outn,
+        "v(bl)": dipped(VDD, kick[0]), "v(blb)": dipped(VDD - 0.05, kick[1]), "v(dout)": dout,
+    }
+
+
+def test_known_delay_kickback_and_dout():
+    figures = sense_measure.measure(waveforms())
+    assert figures["delay_ps"] == pytest.approx(150, abs=6)
+    assert figures["kickback_mv"] == pytest.approx(12, abs=0.1)
+    assert figures["dout_ps"] == pytest.approx(210, abs=6)
+
+
+def test_slower_polarity_in_either_order():
+    assert sense_measure.measure(waveforms(delays=(300e-12, 80e-12)))["delay_ps"] == pytest.approx(300, abs=6)
+    assert sense_measure.measure(waveforms(delays=(80e-12, 300e-12)))["delay_ps"] == pytest.approx(300, abs=6)
+
+
+def test_larger_kick_on_either_line():
+    assert sense_measure.measure(waveforms(kick=(0.002, 0.009)))["kickback_mv"] == pytest.approx(9, abs=0.1)
+    assert sense_measure.measure(waveforms(kick=(0.009, 0.002)))["kickback_mv"] == pytest.approx(9, abs=0.1)
+
+
+def test_wrong_decision_fails():
+    with pytest.raises(ValueError, match="wrong decision|did not fall"):
+        sense_measure.measure(waveforms(swap=True))
+
+
+def test_dout_that_does_not_follow_fails():
+    with pytest.raises(ValueError, match="DOUT"):
+        sense_measure.measure(waveforms(dout_ok=False))
+
+
+def test_script_fails_on_missing_and_garbled_input(tmp_path):
+    script = [sys.executable, str(ROOT / "benches/sense_measure.py"), str(tmp_path)]
+    result = subprocess.run(script, capture_output=True, text=True)
+    assert result.returncode != 0 and "=" not in result.stdout
+
+    write_table(tmp_path / "sense.dat", waveforms())
+    result = subprocess.run(script, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "delay_ps = " in result.stdout
+
+    lines = (tmp_path / "sense.dat").read_text().splitlines()
+    lines[40] = lines[40].replace(" ", " x ", 1)
+    (tmp_path / "sense.dat").write_text("\n".join(lines) + "\n")
+    result = subprocess.run(script, capture_output=True, text=True)
+    assert result.returncode != 0 and "=" not in result.stdout
