@@ -46,7 +46,7 @@ The plan of the column was reviewed before design by reviewers who had only the 
      - When SAE rises the latch input devices draw charge from the preamplifier outputs, which couples onto a floating bitline through the pair's overlap capacitance as 10 to 20 mV.
      - medium
      - Budget of 20 mV in the first cut. Charge-cancelling devices on the preamplifier outputs for the 5 mV stretch row.
-     - Sense bench kickback_mv, a stretch row. The first cut measures about 85 mV at tt and stands in signoff/pending.
+     - Sense bench kickback_mv, a stretch row. The first cut measures 66 mV at tt and 82 mV at ff_hot and stands in signoff/pending.
    * - R8
      - DOUT has no reset. If its power-up state equals word 0's data, the first read gives no edge and the access measure fails or catches the next read's edge.
      - medium

@@ -31,9 +31,9 @@ With the NAND inputs at the top of their stacks, their gate charge depended on t
 Sense latch offset above its budget
 -----------------------------------
 
-With 2u/0.13u cross-coupled devices the sense latch alone showed 12.4 mV of offset sigma over 30 samples at tt, because their mismatch reaches the input divided only by the small integration gain. They were made 4u/0.2u in four fingers, which gives 9.85 mV. That is still above the 7 mV budget and is open. Behind the preamplifier the whole sense path meets the offset row (offset bench, 5.5 mV).
+With 2u/0.13u cross-coupled devices the sense latch alone showed 12.4 mV of offset sigma over 30 samples at tt, because their mismatch reaches the input divided only by the small integration gain. They were made 4u/0.2u in four fingers, which gives 9.85 mV. That is still above the 7 mV budget and is open. Behind the preamplifier the whole sense path meets the offset row (offset bench, 5.57 mV).
 
 Kickback onto the floating bitlines
 -----------------------------------
 
-When SAE rises, the latch input devices pull both preamplifier outputs down by about 230 mV, and the pair's gate-drain capacitance carries that onto the floating bitlines as a common-mode dip of about 80 mV at tt (sense bench). The differential part is a few millivolts, so the decision is not upset. This is far above the 20 mV first-cut budget and the 5 mV stretch row, and is open. Charge-cancelling devices on the preamplifier outputs are the planned fix.
+When SAE rises, the latch input devices pull both preamplifier outputs down by about 230 mV, and the pair's gate-drain capacitance carries that onto the floating bitlines as a common-mode dip of 66 mV at tt and 82 mV at ff_hot (sense bench). The differential part is a few millivolts, so the decision is not upset. This is far above the 20 mV first-cut budget and the 5 mV stretch row, and is open. Charge-cancelling devices on the preamplifier outputs are the planned fix.

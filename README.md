@@ -32,16 +32,18 @@ Every figure below is from the schematic, with junction areas and estimated wire
 | Wrong reads of the checkerboard (function, function_typical) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Read access, word line to DOUT (ns) | 3.0 | 1.31 | 1.51 | 1.24 | 1.41 | 1.40 |
 | Sense delay, 50 mV split, slower polarity (ps) | 700 | 84 | 131 | 70 | 118 | 102 |
-| Sense energy per read (fJ) | 350 | 226 | | | | |
-| Offset sigma, 30 samples (mV) | 8 | 5.55 | | | | |
-| Offset shift for 200 mV droop, worst of 30 (mV) | 3 | 1.00 | | | | |
-| Offset sigma, stretch (mV) | 5 | 5.55, unmet | | | | |
-| Kickback on a floating bitline, stretch (mV) | 5 | 67, unmet | 51, unmet | 82, unmet | 53, unmet | 62, unmet |
+| Sense energy per read (fJ) | 350 | 227 | | | | |
+| Offset sigma, 30 samples (mV) | 8 | 5.57 | | | | |
+| Offset shift for 200 mV droop, worst of 30 (mV) | 3 | 1.23 | | | | |
+| Offset sigma, stretch (mV) | 5 | 5.57, unmet | | | | |
+| Kickback on a floating bitline, stretch (mV) | 5 | 66, unmet | 50, unmet | 82, unmet | 52, unmet | 61, unmet |
 | Preamplifier gain, bitlines at VDD | 2 or more | 2.55 | 3.11 | 2.13 | 2.78 | 2.71 |
 | Preamplifier gain, bitlines 200 mV down | 2 or more | 2.67 | 3.16 | 2.30 | 2.84 | 2.97 |
 | Pair drain-source voltage, inputs at VDD (kT/q) | 5 or more | 12.1 | 17.3 | 6.6 | 16.6 | 5.5 |
+| Bitline below VDD before each read, column bench (mV) | | 7.1 | 8.7 | 4.4 | 6.8 | 7.9 |
+| Output latch, SAE to DOUT, sense bench (ps) | | 314 | 496 | 242 | 400 | 406 |
 
-The first seven rows are the specification's (signoff/column.limits.toml, a copy of the locked limits). The preamplifier rows are the project's own and follow the design review (doc/design_review.rst). The project also holds the block budgets of the cell, precharge, write driver and sense latch as rows at every corner, and two rows for the sequencer. Rows that are not met or not built yet stand in signoff/pending, which CI prints.
+The rows with a limit above the preamplifier's are the specification's (signoff/column.limits.toml, a copy of the locked limits). The preamplifier rows are the project's own and follow the design review (doc/design_review.rst). The last two lines are printed for information and hold no limit. The project also holds the block budgets of the cell, precharge, write driver and sense latch as rows at every corner, and two rows for the sequencer. Rows that are not met or not built yet stand in signoff/pending, which CI prints.
 
 ## Use
 
