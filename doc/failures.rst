@@ -36,4 +36,4 @@ With 2u/0.13u cross-coupled devices the sense latch alone showed 12.4 mV of offs
 Kickback onto the floating bitlines
 -----------------------------------
 
-When SAE rises, the latch input devices pull both preamplifier outputs down by about 230 mV, and the pair's gate-drain capacitance carries that onto the floating bitlines as a common-mode dip of 66 mV at tt and 82 mV at ff_hot (sense bench). The differential part is a few millivolts, so the decision is not upset. This is far above the 20 mV first-cut budget and the 5 mV stretch row, and is open. Charge-cancelling devices on the preamplifier outputs are the planned fix.
+When SAE rises, the latch input devices pull both preamplifier outputs down by about 180 mV, and the pair's gate-drain capacitance carries that onto the floating bitlines as a common-mode dip of 66 mV at tt and 82 mV at ff_hot (sense bench). A run of the same deck at tt with the preamplifier outputs saved shows a differential part below 10 mV, so the decision is not upset. This is far above the 20 mV first-cut budget and the 5 mV stretch row, and is open. Charge-cancelling devices on the preamplifier outputs are the planned fix.
