@@ -69,14 +69,16 @@ def value_at(time, wave, when):
 
 
 def integral(time, wave, start, stop):
+    """Trapezoidal integral of wave from start to stop."""
     total = 0.0
     for i in range(1, len(time)):
         left, right = max(time[i - 1], start), min(time[i], stop)
         if right <= left:
             continue
-        mid_left = value_at(time[i - 1:i + 1], wave[i - 1:i + 1], left)
-        mid_right = value_at(time[i - 1:i + 1], wave[i - 1:i + 1], right)
-        total += 0.5 * (mid_left + mid_right) * (right - left)
+        slope = (wave[i] - wave[i - 1]) / (time[i] - time[i - 1])
+        at_left = wave[i - 1] + slope * (left - time[i - 1])
+        at_right = wave[i - 1] + slope * (right - time[i - 1])
+        total += 0.5 * (at_left + at_right) * (right - left)
     return total
 
 

@@ -139,3 +139,9 @@ def test_script_fails_on_garbled_file(tmp_path):
     result = run_script(tmp_path)
     assert result.returncode != 0
     assert "=" not in result.stdout
+
+
+def test_integral_of_a_ramp_over_part_of_its_samples():
+    time, wave = [0.0, 1.0, 2.0, 3.0], [0.0, 2.0, 4.0, 6.0]
+    assert column_measure.integral(time, wave, 0.5, 1.5) == pytest.approx(2.0)
+    assert column_measure.integral(time, wave, 1.5, 0.5) == 0.0
