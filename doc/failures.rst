@@ -31,7 +31,7 @@ With the NAND inputs at the top of their stacks, their gate charge depended on t
 Sense latch offset above its budget
 -----------------------------------
 
-With 2u/0.13u cross-coupled devices the sense latch alone showed 12.4 mV of offset sigma over 30 samples at tt, because their mismatch reaches the input divided only by the small integration gain. They were made 4u/0.2u in four fingers, which gives 9.85 mV. That is still above the 7 mV budget and is open. Behind the preamplifier the whole sense path meets the offset row (offset bench, 5.57 mV).
+With 2u/0.13u cross-coupled devices the sense latch alone showed 12.4 mV of offset sigma over 30 samples at tt (schematic, an offset search on the latch alone run with signoff sim outside CI), because their mismatch reaches the input divided only by the small integration gain. They were made 4u/0.2u in four fingers, which gives 9.85 mV. That is still above the 7 mV budget and is open. Behind the preamplifier the whole sense path meets the offset row (offset bench, 5.57 mV).
 
 Kickback onto the floating bitlines
 -----------------------------------
