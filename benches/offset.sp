@@ -1,5 +1,6 @@
 offset bench: input-referred offset of the sense core at two bitline common modes
 .include cells/sense_core.sp
+.include cells/output_latch.sp
 .include benches/bitline_load.sp
 .include benches/bitline_tg.sp
 
@@ -14,12 +15,12 @@ iref mirror 0 10u
 xmirror_in mirror mirror vdm vdm sg13_lv_pmos w=2u l=2u
 xmirror_out ibias mirror vdds vdds sg13_lv_pmos w=2u l=2u
 
-* split about the common mode, gates open 100 ps before sae
+* split about the common mode, gates open 300 ps before sae
 vbl_source bl_source 0 {vdd}
 vblb_source blb_source 0 {vdd}
-vgate gate_in 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0)
-vgate_b gate_b_in 0 pwl(0 0 1.5n 0 1.55n {vdd})
-vsae sae_in 0 pwl(0 0 1.6n 0 1.65n {vdd})
+vgate gate_in 0 pwl(0 {vdd} 0.1n {vdd} 0.15n 0)
+vgate_b gate_b_in 0 pwl(0 0 0.1n 0 0.15n {vdd})
+vsae sae_in 0 pwl(0 0 0.4n 0 0.45n {vdd})
 xbuf_gate gate gate_in vdl 0 sg13g2_buf_4
 xbuf_gate_b gate_b gate_b_in vdl 0 sg13g2_buf_4
 xbuf_sae sae sae_in vdl 0 sg13g2_buf_4
@@ -27,10 +28,17 @@ xbuf_pae pae vdl vdl 0 sg13g2_buf_4
 xtg_bl bl_source bl gate gate_b vdl 0 bitline_tg
 xtg_blb blb_source blb gate gate_b vdl 0 bitline_tg
 
+* output latch reset before every decision
+* The latch's stored value loads the two sense latch outputs unequally, so an
+* operating point that picks it freely moves the threshold from step to step.
+vrst rst_b_in 0 pwl(0 0 0.2n 0 0.25n {vdd})
+xbuf_rst rst_b rst_b_in vdl 0 sg13g2_buf_4
+
 * bitlines and the sense path, each decision from reset
 xload bl blb vdd 0 bitline_load
 xcore bl blb ibias pae sae outp outn vdds 0 sense_core
-xout outn outp vdl dout vdds 0 output_latch
+xout outn outp rst_b dout vdds 0 output_latch
+bmargin margin 0 v=v(outp)-v(outn)
 
 * unselected cells hold a checkerboard, so their leakage is balanced
 .ic v(xload.xcell0.q)=0 v(xload.xcell1.q)={vdd} v(xload.xcell2.q)=0 v(xload.xcell3.q)={vdd}
@@ -42,25 +50,52 @@ xout outn outp vdl dout vdds 0 output_latch
 .ic v(xload.xcell8.qb)={vdd} v(xload.xcell9.qb)=0 v(xload.xcell10.qb)={vdd} v(xload.xcell11.qb)=0
 .ic v(xload.xcell12.qb)={vdd} v(xload.xcell13.qb)=0 v(xload.xcell14.qb)={vdd} v(xload.xcell15.qb)=0
 
+* At the default reltol of 1e-3 the threshold of a sample moved by about 1 mV
+* rms with the tolerance. At 1e-5 no sample moves by more than one search step
+* (0.04 mV) against 1e-6.
+.option reltol=1e-5
+
 .control
-save v(vdd) v(outp) v(outn)
+save v(vdd) v(margin) v(sae) v(bl) v(blb)
 op
 let supply = v(vdd)
 set supply_value = $&supply
-set search_stop = 2.8n
+let half = supply / 2
+set sae_half = $&half
+let level = 0.6 * supply
+set search_level = $&level
+set search_range = 0.04
+set search_stop = 3.4n
 
+* bitlines at vdd
 set search_common = $supply_value
 .include benches/offset_search.ctl
 set offset_vdd = $search_result
+* common mode 50 ps before sae crosses half supply, ahead of its feedthrough
+meas tran sae_time when v(sae)=$sae_half rise=1
+let level_time = sae_time - 50p
+meas tran cm_bl find v(bl) at=$&level_time
+meas tran cm_blb find v(blb) at=$&level_time
+let cm_error = 1000 * ((cm_bl + cm_blb) / 2 - $search_common)
+set cm_error_vdd = $&cm_error
 
+* bitlines 200 mV down
 let droop = $supply_value - 0.2
 set search_common = $&droop
 .include benches/offset_search.ctl
 set offset_droop = $search_result
+meas tran sae_time when v(sae)=$sae_half rise=1
+let level_time = sae_time - 50p
+meas tran cm_bl find v(bl) at=$&level_time
+meas tran cm_blb find v(blb) at=$&level_time
+let cm_error = 1000 * ((cm_bl + cm_blb) / 2 - $search_common)
+set cm_error_droop = $&cm_error
 
 let offset_mv = 1000 * ($offset_vdd)
 let shift_mv = 1000 * abs(($offset_droop) - ($offset_vdd))
+let cm_error_mv = max(abs($cm_error_vdd), abs($cm_error_droop))
 echo "offset_mv = $&offset_mv"
 echo "shift_mv = $&shift_mv"
+echo "cm_error_mv = $&cm_error_mv"
 .endc
 .end

@@ -1,9 +1,14 @@
 * binary search for the bitline split at which the decision flips
-* needs sources vbl_source and vblb_source, outputs v(outp) and v(outn), supply v(vdd),
-* and the variables search_common (volts) and search_stop (seconds)
-* state is kept in variables because each tran makes a new plot
-set search_low = -0.06
-set search_high = 0.06
+* needs sources vbl_source and vblb_source, the latch difference v(margin), supply v(vdd),
+* and the variables search_common, search_range and search_level (volts) and search_stop (seconds)
+* Each step stops as soon as the latch difference passes search_level, so the
+* decision window can be long without slowing the steps far from threshold.
+* A step in which the outputs never part by half the supply is undecided and
+* stops the run.
+let search_range = $search_range
+let search_negative = -search_range
+set search_low = $&search_negative
+set search_high = $search_range
 repeat 11
   let search_middle = ($search_low + $search_high) / 2
   set search_split = $&search_middle
@@ -11,27 +16,30 @@ repeat 11
   let search_blb = $search_common - search_middle / 2
   alter vbl_source dc = $&search_bl
   alter vblb_source dc = $&search_blb
+  stop when v(margin) > $search_level
+  stop when v(margin) < -$search_level
   tran 2p $search_stop
-  let search_last = length(time) - 1
-  let search_margin = v(outp)[search_last] - v(outn)[search_last]
-  let search_swing = abs(search_margin) / v(vdd)[search_last]
-  if search_swing < 0.5
+  delete all
+  let search_above = vecmax(v(margin)) / vecmax(v(vdd))
+  let search_below = vecmin(v(margin)) / vecmax(v(vdd))
+  if search_above > 0.5 and search_below < -0.5
+    echo "offset_search: both outputs fell at split $search_split"
+    quit 1
+  end
+  if search_above < 0.5 and search_below > -0.5
     echo "offset_search: undecided at split $search_split"
     quit 1
   end
-  if search_margin > 0
+  if search_above > 0.5
     set search_high = $search_split
   else
     set search_low = $search_split
   end
 end
 let search_offset = ($search_low + $search_high) / 2
-if search_offset > 0.0599
-  echo "offset_search: threshold above the search range"
-  quit 1
-end
-if search_offset < -0.0599
-  echo "offset_search: threshold below the search range"
+let search_edge = 0.995 * $search_range
+if abs(search_offset) > search_edge
+  echo "offset_search: threshold outside the search range"
   quit 1
 end
 set search_result = $&search_offset
