@@ -76,6 +76,16 @@ let errors = 0
 let missing = 0
 let previous = 0
 
+* dout low after reset
+let cleared = -10
+meas tran cleared find v(dout) at=1.5n
+if cleared < -5
+  let missing = missing + 1
+end
+if cleared > half
+  let errors = errors + 1
+end
+
 let k = 0
 while k < cycles
   let start = 1.8e-9 + 2e-9 * k
@@ -135,6 +145,17 @@ while k < cycles
 
   meas tran level find v(dout) at=$&late
   if abs(level - expected[k] * supply) > half
+    let errors = errors + 1
+  end
+
+  * still held once sense enable has fallen and both inputs are high again
+  let held = -10
+  let settled = start + 1.95e-9
+  meas tran held find v(dout) at=$&settled
+  if held < -5
+    let missing = missing + 1
+  end
+  if abs(held - expected[k] * supply) > half
     let errors = errors + 1
   end
   let k = k + 1

@@ -1,5 +1,6 @@
 sense bench: sense core and output latch on floating bitlines with a 50 mV split
 .include cells/sense_core.sp
+.include cells/output_latch.sp
 .include benches/bitline_load.sp
 .include benches/bitline_tg.sp
 
@@ -20,9 +21,9 @@ xmirror_out ibias mirror vdds vdds sg13_lv_pmos w=2u l=2u
 vbl_source bl_source 0 pwl(0 {vdd} 3.5n {vdd} 3.6n {vdd-split})
 vblb_source blb_source 0 pwl(0 {vdd-split} 3.5n {vdd-split} 3.6n {vdd})
 
-* gates open 100 ps before each sae edge
-vgate gate_in 0 pwl(0 {vdd} 2.0n {vdd} 2.05n 0 3.6n 0 3.65n {vdd} 5.5n {vdd} 5.55n 0)
-vgate_b gate_b_in 0 pwl(0 0 2.0n 0 2.05n {vdd} 3.6n {vdd} 3.65n 0 5.5n 0 5.55n {vdd})
+* gates open 300 ps before each sae edge, so the bitlines have settled when it rises
+vgate gate_in 0 pwl(0 {vdd} 1.8n {vdd} 1.85n 0 3.6n 0 3.65n {vdd} 5.3n {vdd} 5.35n 0)
+vgate_b gate_b_in 0 pwl(0 0 1.8n 0 1.85n {vdd} 3.6n {vdd} 3.65n 0 5.3n 0 5.35n {vdd})
 vsae sae_in 0 pwl(0 0 2.1n 0 2.15n {vdd} 3.5n {vdd} 3.55n 0 5.6n 0 5.65n {vdd} 7.0n {vdd} 7.05n 0)
 vrst rst_b_in 0 pwl(0 0 0.3n 0 0.35n {vdd})
 xbuf_gate gate gate_in vdl 0 sg13g2_buf_4
@@ -51,10 +52,10 @@ cdout dout 0 10f
 .ic v(xload.xcell12.qb)={vdd} v(xload.xcell13.qb)={vdd} v(xload.xcell14.qb)={vdd} v(xload.xcell15.qb)={vdd}
 
 .control
-save v(vdd) v(sae) v(outp) v(outn) v(bl) v(blb) v(dout)
+save v(vdd) v(sae) v(outp) v(outn) v(bl) v(blb) v(bl_source) v(blb_source) v(dout)
 tran 2p 7.5n
 set wr_singlescale
 set wr_vecnames
-wrdata sense.dat v(vdd) v(sae) v(outp) v(outn) v(bl) v(blb) v(dout)
+wrdata sense.dat v(vdd) v(sae) v(outp) v(outn) v(bl) v(blb) v(bl_source) v(blb_source) v(dout)
 .endc
 .end

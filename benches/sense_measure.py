@@ -2,7 +2,9 @@
 """Figures of the sense bench from the waveforms that its deck writes.
 
 The deck fires SAE twice with the bitlines floating: first with BL above BLB, so
-OUTN must fall, then with BLB above BL, so OUTP must fall.
+OUTN must fall, then with BLB above BL, so OUTP must fall. The split sources
+stay connected to the bitlines until the gates open, so their levels are the
+intended bitline levels.
 """
 
 import os
@@ -23,7 +25,7 @@ def measure(columns):
     if len(sense) != 2:
         raise ValueError(f"sense enable rose {len(sense)} times, expected 2")
 
-    delays, outputs, kicks = [], [], []
+    delays, outputs, kicks, cm_errors = [], [], [], []
     for edge, (falls, holds, dout_bit) in zip(sense, (("v(outn)", "v(outp)", 1), ("v(outp)", "v(outn)", 0))):
         window = [t for t in crossings(time, column(columns, falls), half, -1) if edge <= t < edge + DECISION_WINDOW]
         wrong = [t for t in crossings(time, column(columns, holds), half, -1) if edge <= t < edge + DECISION_WINDOW]
@@ -39,17 +41,24 @@ def measure(columns):
             raise ValueError(f"DOUT did not go to {dout_bit} after sense enable at {edge * 1e9:.3f} ns")
         outputs.append(dout[0] - edge)
 
-        for line in ("v(bl)", "v(blb)"):
+        start = edge - SAE_EDGE
+        levels, intended = [], []
+        for line, source in (("v(bl)", "v(bl_source)"), ("v(blb)", "v(blb_source)")):
             wave = column(columns, line)
-            start = edge - SAE_EDGE
             before = value_at(time, wave, start)
             inside = [v for t, v in zip(time, wave) if start <= t <= start + KICKBACK_WINDOW]
             kicks.append(max(abs(v - before) for v in inside))
+            levels.append(before)
+            intended.append(value_at(time, column(columns, source), start))
+
+        # common mode as sense enable starts to rise, against the sources'
+        cm_errors.append(abs(sum(levels) - sum(intended)) / 2)
 
     return {
         "delay_ps": max(delays) * 1e12,
         "kickback_mv": max(kicks) * 1e3,
         "dout_ps": max(outputs) * 1e12,
+        "cm_error_mv": max(cm_errors) * 1e3,
     }
 
 

@@ -15,8 +15,12 @@ STEP = 5e-12
 SAE = (2.2e-9, 5.7e-9)
 
 
-def waveforms(delays=(100e-12, 150e-12), kick=(0.012, 0.004), swap=False, dout_ok=True):
-    """Two decisions: OUTN falls first, then OUTP, each after its delay; BL dips by kick[0], BLB by kick[1]."""
+def waveforms(delays=(100e-12, 150e-12), kick=(0.012, 0.004), swap=False, dout_ok=True, lift=((0, 0), (0, 0)), level=VDD):
+    """Two decisions: OUTN falls first, then OUTP, each after its delay; BL dips by kick[0], BLB by kick[1].
+
+    The sources hold BL at level and BLB 50 mV below. From 300 ps before decision k
+    on, BL sits lift[k][0] and BLB lift[k][1] away from their sources.
+    """
     count = int(7.5e-9 / STEP) + 1
     time = [i * STEP for i in range(count)]
 
@@ -30,12 +34,17 @@ def waveforms(delays=(100e-12, 150e-12), kick=(0.012, 0.004), swap=False, dout_o
         outn, outp = outp, outn
     dout = high_between(SAE[0] + delays[0] + 60e-12, SAE[1] + delays[1] + 60e-12) if dout_ok else [0.0] * count
 
-    def dipped(level, depth):
-        return [level - depth if any(edge <= t < edge + 0.3e-9 for edge in SAE) else level for t in time]
+    def dipped(line, depth):
+        source = level - 0.05 * line
+        wave = [source - depth if any(edge <= t < edge + 0.3e-9 for edge in SAE) else source for t in time]
+        for edge, offsets in zip(SAE, lift):
+            wave = [v + offsets[line] if edge - 0.3e-9 <= t < edge + 1.4e-9 else v for t, v in zip(time, wave)]
+        return wave
 
     return {
         "time": time, "v(vdd)": [VDD] * count, "v(sae)": sae, "v(outp)": outp, "v(outn)": outn,
-        "v(bl)": dipped(VDD, kick[0]), "v(blb)": dipped(VDD - 0.05, kick[1]), "v(dout)": dout,
+        "v(bl)": dipped(0, kick[0]), "v(blb)": dipped(1, kick[1]),
+        "v(bl_source)": [level] * count, "v(blb_source)": [level - 0.05] * count, "v(dout)": dout,
     }
 
 
@@ -54,6 +63,30 @@ def test_slower_polarity_in_either_order():
 def test_larger_kick_on_either_line():
     assert sense_measure.measure(waveforms(kick=(0.002, 0.009)))["kickback_mv"] == pytest.approx(9, abs=0.1)
     assert sense_measure.measure(waveforms(kick=(0.009, 0.002)))["kickback_mv"] == pytest.approx(9, abs=0.1)
+
+
+def test_common_mode_error_known_answer():
+    assert sense_measure.measure(waveforms())["cm_error_mv"] == pytest.approx(0, abs=0.01)
+    assert sense_measure.measure(waveforms(lift=((0.006, 0), (0, 0))))["cm_error_mv"] == pytest.approx(3, abs=0.05)
+    assert sense_measure.measure(waveforms(lift=((0.006, -0.006), (0, 0))))["cm_error_mv"] == pytest.approx(0, abs=0.05)
+    assert sense_measure.measure(waveforms(lift=((-0.004, -0.004), (0, 0))))["cm_error_mv"] == pytest.approx(4, abs=0.05)
+
+
+def test_common_mode_error_against_the_sources():
+    figures = sense_measure.measure(waveforms(level=VDD - 0.2, lift=((0.002, 0.002), (0, 0))))
+    assert figures["cm_error_mv"] == pytest.approx(2, abs=0.05)
+
+
+def test_larger_common_mode_error_in_either_decision():
+    assert sense_measure.measure(waveforms(lift=((0.002, 0.002), (-0.007, -0.007))))["cm_error_mv"] == pytest.approx(7, abs=0.05)
+    assert sense_measure.measure(waveforms(lift=((-0.007, -0.007), (0.002, 0.002))))["cm_error_mv"] == pytest.approx(7, abs=0.05)
+
+
+def test_missing_source_fails():
+    columns = waveforms()
+    del columns["v(blb_source)"]
+    with pytest.raises(ValueError, match="blb_source"):
+        sense_measure.measure(columns)
 
 
 def test_wrong_decision_fails():
