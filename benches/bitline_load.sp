@@ -1,5 +1,9 @@
 * bitline pair of an idle column for the sense and offset benches: 16 unselected cells,
 * precharge off, write driver off, and the same wire estimate as the column
+.include cells/bitcell.sp
+.include cells/precharge.sp
+.include cells/write_driver.sp
+
 .subckt bitline_load BL BLB VDD VSS
 xcell0 BL BLB VSS VDD VSS bitcell
 xcell1 BL BLB VSS VDD VSS bitcell

@@ -1,20 +1,44 @@
 * strongarm sense latch
+* Each drawn finger is its own instance, as the drawn core has it: the kit draws
+* one length and width deviation for each instance whatever its finger count,
+* so one instance of four fingers would move all four gates together.
 .subckt sense_latch INP INN SAE OUTP OUTN VDD VSS
 
-* tail
-xtail tail SAE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2  ; wider slows the reset-to-decide fall less than it adds kickback
+* tail, 2u in two fingers
+* Wider slows the reset-to-decide fall less than it adds kickback.
+xtail1 tail SAE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xtail2 tail SAE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
-* input pair
-xinp drainp INP tail VSS sg13_lv_nmos w=4u l=0.15u ng=4  ; 0.6 um2 for offset, high w/l for integration gain
-xinn drainn INN tail VSS sg13_lv_nmos w=4u l=0.15u ng=4  ; 0.6 um2 for offset, high w/l for integration gain
+* input pair, 4u/0.15u a side in four fingers
+* 0.6 um2 a side for offset, high w/l for integration gain.
+xinp1 drainp INP tail VSS sg13_lv_nmos w=1u l=0.15u ng=1
+xinp2 drainp INP tail VSS sg13_lv_nmos w=1u l=0.15u ng=1
+xinp3 drainp INP tail VSS sg13_lv_nmos w=1u l=0.15u ng=1
+xinp4 drainp INP tail VSS sg13_lv_nmos w=1u l=0.15u ng=1
+xinn1 drainn INN tail VSS sg13_lv_nmos w=1u l=0.15u ng=1
+xinn2 drainn INN tail VSS sg13_lv_nmos w=1u l=0.15u ng=1
+xinn3 drainn INN tail VSS sg13_lv_nmos w=1u l=0.15u ng=1
+xinn4 drainn INN tail VSS sg13_lv_nmos w=1u l=0.15u ng=1
 
-* cross-coupled pair
+* cross-coupled pair, 4u/0.2u a device in four fingers
 * The cross-coupled devices are large and above minimum length because their
 * mismatch reaches the input divided only by the small integration gain.
-xnp OUTN OUTP drainp VSS sg13_lv_nmos w=4u l=0.2u ng=4
-xnn OUTP OUTN drainn VSS sg13_lv_nmos w=4u l=0.2u ng=4
-xpp OUTN OUTP VDD VDD sg13_lv_pmos w=4u l=0.2u ng=4
-xpn OUTP OUTN VDD VDD sg13_lv_pmos w=4u l=0.2u ng=4
+xnp1 OUTN OUTP drainp VSS sg13_lv_nmos w=1u l=0.2u ng=1
+xnp2 OUTN OUTP drainp VSS sg13_lv_nmos w=1u l=0.2u ng=1
+xnp3 OUTN OUTP drainp VSS sg13_lv_nmos w=1u l=0.2u ng=1
+xnp4 OUTN OUTP drainp VSS sg13_lv_nmos w=1u l=0.2u ng=1
+xnn1 OUTP OUTN drainn VSS sg13_lv_nmos w=1u l=0.2u ng=1
+xnn2 OUTP OUTN drainn VSS sg13_lv_nmos w=1u l=0.2u ng=1
+xnn3 OUTP OUTN drainn VSS sg13_lv_nmos w=1u l=0.2u ng=1
+xnn4 OUTP OUTN drainn VSS sg13_lv_nmos w=1u l=0.2u ng=1
+xpp1 OUTN OUTP VDD VDD sg13_lv_pmos w=1u l=0.2u ng=1
+xpp2 OUTN OUTP VDD VDD sg13_lv_pmos w=1u l=0.2u ng=1
+xpp3 OUTN OUTP VDD VDD sg13_lv_pmos w=1u l=0.2u ng=1
+xpp4 OUTN OUTP VDD VDD sg13_lv_pmos w=1u l=0.2u ng=1
+xpn1 OUTP OUTN VDD VDD sg13_lv_pmos w=1u l=0.2u ng=1
+xpn2 OUTP OUTN VDD VDD sg13_lv_pmos w=1u l=0.2u ng=1
+xpn3 OUTP OUTN VDD VDD sg13_lv_pmos w=1u l=0.2u ng=1
+xpn4 OUTP OUTN VDD VDD sg13_lv_pmos w=1u l=0.2u ng=1
 
 * reset to vdd
 xrop OUTP SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1

@@ -21,7 +21,7 @@ The plan of the column was reviewed before design by reviewers who had only the 
      - At fs_hot with the bitlines at VDD a weak-inversion pair has a VGS near 0.35 V, so a load drop of 0.24 to 0.29 V leaves it 0.05 to 0.14 V, although a threshold-based rule passes. Gain then moves with common mode and the offset shift of the worst seed reaches 4 to 17 mV.
      - high
      - The rule is the pair drain-source voltage, 5 kT/q or more at every corner. Loads near 10 kOhm at tt.
-     - Row preamp_pair_vds (preamp bench, every corner). The offset bench at fs_hot outside CI is not run yet.
+     - Row preamp_pair_vds (preamp bench, every corner). Rows offset_sigma and offset_shift at tt and ff_hot in CI, and `make offset-corners` at ss_cold, sf_cold and fs_hot: worst shift 1.09 mV at fs_hot on the extracted core (README).
    * - R3
      - A pair longer than minimum (L of 0.5 um) falls to gm/ID of 16 at tt and 12.6 at ff_hot, a gain of 1.7 and a total offset sigma of 9.7 mV, and its low threshold puts it in triode at fs_hot.
      - high
@@ -46,7 +46,7 @@ The plan of the column was reviewed before design by reviewers who had only the 
      - When SAE rises the latch input devices draw charge from the preamplifier outputs, which couples onto a floating bitline through the pair's overlap capacitance as 10 to 20 mV.
      - medium
      - Budget of 20 mV in the first cut. Charge-cancelling devices on the preamplifier outputs for the 5 mV stretch row.
-     - Sense bench kickback_mv, a stretch row. The first cut measures 66 mV at tt and 82 mV at ff_hot and stands in signoff/pending.
+     - Sense bench kickback_mv, a stretch row, unmet and listed in signoff/pending: 74 mV at tt and 89 mV at ff_hot on the schematic, with the extracted figures in the README. R7 underestimated it about fourfold (F3).
    * - R8
      - DOUT has no reset. If its power-up state equals word 0's data, the first read gives no edge and the access measure fails or catches the next read's edge.
      - medium
@@ -56,7 +56,7 @@ The plan of the column was reviewed before design by reviewers who had only the 
      - A core two bitcell pitches wide cannot tile a one-pitch column, and the tail and bias row with dummies (about 7.2 um) exceeds 6.2 um.
      - medium
      - Two tiers of sense cores in the macro, with the far tier's bitlines over the near core counted in the budget. Tail and bias in two rows if needed.
-     - Layout script, not built yet.
+     - layout/sense_core.py draws the core 6.20 um wide and 40.61 um tall, with the tail and bias units in two rows of tail, diode, tail between dummies, and the preamplifier pair in two rows (A B B A over B A A B); DRC and LVS in signoff/sense_core.toml.
    * - R10
      - The operation text said PAE falls with every cycle 0 while the table kept it high for a read, so back-to-back reads could switch the tail on with the bitlines floating.
      - medium
@@ -67,3 +67,91 @@ The plan of the column was reviewed before design by reviewers who had only the 
      - high
      - DIN is registered with WRITE and ADDR when a request is taken and held until the next one. The pattern of the column bench changes DIN right after that edge.
      - Row din_capture (sequencer bench with DIN changed right after the accepting edge), the planted fault din_every_clock, and the column bench's function rows.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and waveforms, from the sense and column benches at tt, the CI run, and runs at three crossings of the supply and temperature ranges. Every row was met on the schematic. The findings were these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Case seen
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The bench transmission gates of the sense and offset benches lifted both bitlines about 40 mV above VDD as they opened, 100 ps before SAE, and the kickback window opened while that step settled. Sense delay and offset were taken at VDD + 40 mV.
+     - medium
+     - Gates of half the size, each with a half-width dummy on the bitline side that is switched through an inverter after its own gate, and opened 300 ps before SAE. Both benches print the bitline common mode 50 ps before SAE crosses half supply, against the intended level.
+     - Rows sense_common_mode (sense bench, every corner) and offset_common_mode (offset bench, 30 samples at tt and ff_hot).
+   * - F2
+     - The output latch took 314 ps (tt) to 496 ps (ss_cold) from SAE to DOUT against a 100 ps budget.
+     - medium
+     - The latch was rebuilt as a NOR set-reset latch behind two input inverters. It is about a third faster but still misses the budget, which holds no limit (doc/failures.rst).
+     - Sense bench dout_ps and latch bench dout_ps and errors at every corner.
+   * - F3
+     - Kickback of 66 to 83 mV, mostly common mode, against the 5 mV stretch row.
+     - stretch
+     - Not chased here. Charge cancellation on the preamplifier outputs is planned once the specification is built.
+     - Stretch row kickback, listed in signoff/pending with its figures.
+   * - F4
+     - The word line stays high for the whole cycle, so the column bench never senses near the 50 mV design point.
+     - note
+     - No row fails. An early-sense mode is planned beyond the specification.
+     - Sense bench, which senses at a 50 mV split.
+   * - F5
+     - Offset sigma was run at tt only, while ff_hot has the lowest preamplifier gain.
+     - medium
+     - The offset rows run their 30 samples at tt and ff_hot in CI, and `make offset-corners` runs ss_cold, sf_cold and fs_hot.
+     - Rows offset_sigma and offset_shift, and the recorded offset-corners run (README).
+   * - F6
+     - The tail carries 21 to 25 uA against 20 uA because the bias diode's drain sits lower than the tail's.
+     - low
+     - None. Energy is within its limit.
+     - Preamp bench itail_ua, row sense_energy.
+   * - F7
+     - The estimated wire capacitors sat inside the drawn cell's schematic, which LVS refuses.
+     - high for the layout
+     - They left cells/sense_core.sp. The extracted netlist carries the real ones.
+     - LVS of signoff/sense_core.toml.
+
+Review of the work orders for the drawn core and the model
+----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - In a configuration of kind analog a listed cell without a layout fails every row whose bench uses it, and listing only sense_core left the sense deck without its other cells and LVS without the core's children.
+     - high
+     - signoff/sense_core.toml lists sense_core alone, with the schematics of bias, preamp and sense_latch for LVS. The sense deck and the bitline load include the other cells' schematics, which signoff/column.toml replaces with its own listed cells.
+     - signoff run signoff/sense_core.toml (DRC, LVS and the sense row on the extracted core).
+   * - W2
+     - Sixty offset runs, made longer by the extracted core, a tighter tolerance and a longer decision window, could take most of the CI time.
+     - medium
+     - The tolerance is set in the offset deck only. Each search step stops as soon as the latch has decided, the lead-in before SAE is 0.4 ns, and the bracket is plus or minus 40 mV, about six sigma.
+     - One sample on the extracted core at ss_cold takes about 40 s. CI time is in the README.
+   * - W3
+     - A planted slip in the core's schematic alone reaches only the schematic block bench, a slip in the layout script alone is no catch unless the GDS is rebuilt, and a slip that moves t0 or tau moves the model's delay by a few picoseconds.
+     - medium
+     - The circuit fault tail_minimum_length patches cells/preamp.sp and the layout script together and rebuilds the GDS. The layout fault dropped_tail_via rebuilds the GDS. The model fault follows with the model.
+     - [[fault]] entries of signoff/column.toml and signoff/sense_core.toml.
+   * - W4
+     - A pending key carries no corner, so listing offset_shift while ff_hot failed would also stop the met typical corner from gating.
+     - medium
+     - Project row offset_shift_tt on the same runs, binding at tt.
+     - Row offset_shift_tt.
+   * - W5
+     - Committed GDS test cases for the rule script would break the rule that no GDS is committed.
+     - low
+     - The cases are written at test time into a temporary folder by tests/cases/rule_layouts.py.
+     - tests/test_rules.py.

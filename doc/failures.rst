@@ -26,7 +26,24 @@ The tail carries 21.3 to 25.2 uA against 20 uA (preamp bench, all corners), beca
 Output latch loaded the sense latch by its state
 ------------------------------------------------
 
-With the NAND inputs at the top of their stacks, their gate charge depended on the stored state and loaded the two sense-latch outputs unequally. The latch bench showed 15.6 mV of data-dependent offset. The input devices were moved to the foot of each stack, which leaves 1.3 to 1.6 mV.
+With the NAND inputs at the top of their stacks, their gate charge depended on the stored state and loaded the two sense-latch outputs unequally. The latch bench showed 15.6 mV of data-dependent offset. The input devices were moved to the foot of each stack, which left 1.3 to 1.6 mV.
+
+The offset bench later showed that the foot devices still moved the threshold with the stored value, by 2.2 mV on average (0.5 to 3.9 mV) over 30 samples at ff_hot, schematic, between DOUT held at 0 and at 1. The output latch now takes the sense latch outputs through two equal inverters whose outputs are low before every decision, whatever is stored, and drives a NOR latch. The difference between the two stored values is now 0.12 mV or less at tt, ff_hot and fs_hot without mismatch (a scratch copy of the offset bench with the latch forced to each state).
+
+Offset bench thresholds moved with the tolerance
+------------------------------------------------
+
+At ff_hot the worst offset shift of 30 samples was 4.98 mV against the 3 mV limit (schematic, default reltol), and tightening reltol to 1e-5 moved single thresholds by up to 3.6 mV. A fine scan of one sample showed the decision flipping back and forth across a band of about 1.5 mV of split. The operating point at the start of each search step left the output latch in whichever state it converged to, and that state moved the threshold (see the entry above). The offset bench now resets the output latch before every decision. With that, reltol 1e-5 and 1e-6 gave the same threshold for every one of 30 samples at ff_hot within one search step (0.06 mV at that time), and the worst shift at ff_hot fell to 1.0 mV. The bench keeps reltol at 1e-5 in its own deck.
+
+Bench gates lifted the bitlines
+-------------------------------
+
+The bench transmission gates of the sense and offset benches put their channel charge on the floating bitlines as they opened, about 40 mV above VDD at tt and 49 mV at ff_hot, 100 ps before SAE. The gates were halved, each got a half-width dummy on the bitline side switched through an inverter after its own gate, and they open 300 ps before SAE. The bitlines now sit within 2.3 mV of the intended level at every corner.
+
+Output latch slower than its budget
+-----------------------------------
+
+The NAND latch took 314 ps at tt and 496 ps at ss_cold from SAE to DOUT (sense bench), against its 100 ps budget, because of its 1 um foot devices and a three-high clear stack, and because both NAND inputs dipped together while the sense latch integrated. The NOR latch behind input inverters takes 233 ps at tt and 370 ps at ss_cold (sense bench, schematic). Its first stage can only switch once a sense latch output has fallen well below half supply, so the path does not reach 100 ps with a state-independent input. This is open. It holds no limit, and read access stays far inside its own.
 
 Sense latch offset above its budget
 -----------------------------------
@@ -37,3 +54,13 @@ Kickback onto the floating bitlines
 -----------------------------------
 
 When SAE rises, the latch input devices pull both preamplifier outputs down by about 180 mV, and the pair's gate-drain capacitance carries that onto the floating bitlines as a common-mode dip of 66 mV at tt and 82 mV at ff_hot (sense bench). A run of the same deck at tt with the preamplifier outputs saved shows a differential part below 10 mV, so the decision is not upset. This is far above the 20 mV first-cut budget and the 5 mV stretch row, and is open. Charge-cancelling devices on the preamplifier outputs are the planned fix.
+
+Drawn core with a systematic offset
+-----------------------------------
+
+The first drawing of the core ran OUTN on the track next to the latch's PMOS row over the NWell and OUTP on the track beyond it. OUTN then carried 0.33 fF more to VDD than OUTP (3.60 against 3.45 fF in all), and the offset bench without mismatch found 3.1 mV at tt and 4.7 mV at ff_hot on the extracted core, against 0.02 mV on the schematic. Copies of the extracted netlist with single pairs of couplings made equal showed that the output tracks caused 2.3 mV of it and the couplings between the outputs and the latch's tail and drains most of the rest; the input and preamplifier-output couplings moved it by less than 0.1 mV. Both latch halves now take their own output on the near track and the other output's gates on the far track, and the tracks cross once on the centre line, so each output runs half its length on each track. The outputs now carry 3.74 and 3.70 fF, and the systematic offset is -0.64 mV at tt and -1.07 mV at ff_hot (offset bench, no mismatch, extracted core). The rest comes from the crossover itself and the latch drains' couplings to the outputs, which differ by 0.03 fF.
+
+Schematic offset above the drawn core's
+---------------------------------------
+
+Once the core was drawn, the offset bench on the schematic gave a sigma of 6.98 mV at tt and 8.42 mV at ff_hot over 30 samples, against 8 mV, while the extracted core, before its output tracks were crossed, gave 5.64 and 6.10 mV. Putting the first cut's estimated wire capacitors back into a copy of the schematic changed it by less than 0.1 mV. The sense latch's schematic wrote each of its four-finger devices as one instance, and the kit draws one length and width deviation for each instance whatever its finger count, so all four gates of a device moved together; the drawn core has four separate gates, and its extraction gives four instances. The sense latch's schematic now writes one instance for each drawn finger, as the preamplifier's always did, which gives 5.19 mV at tt and 5.96 mV at ff_hot on the schematic (30 samples each, `signoff sim signoff/column.toml offset --schematic --samples 30`). Each of those instances now takes the kit's own source and drain areas for a lone finger, larger than the shared ones of the drawing, so the schematic's sense delay is now the slower view: 105 ps at tt against 96 ps extracted (sense bench).

@@ -1,6 +1,6 @@
 # vitsense-column
 
-vitsense-column is one read column of an L1 SRAM on IHP SG13G2, designed at transistor level with sg13_lv devices for a 1.08 to 1.32 V supply and -20 to 105 C. It contains 16 six-transistor cells on one bitline pair, a precharge and equalizer, a write driver, and a sense path in which an NMOS preamplifier drives a StrongARM sense latch and a NAND set-reset output latch. A synthesisable SystemVerilog sequencer, clocked from outside, orders precharge, word line, write and sense.
+vitsense-column is one read column of an L1 SRAM on IHP SG13G2, designed at transistor level with sg13_lv devices for a 1.08 to 1.32 V supply and -20 to 105 C. It contains 16 six-transistor cells on one bitline pair, a precharge and equalizer, a write driver, and a sense path in which an NMOS preamplifier drives a StrongARM sense latch and a NOR set-reset output latch behind two input inverters. A synthesisable SystemVerilog sequencer, clocked from outside, orders precharge, word line, write and sense.
 
 The preamplifier is what sets the column apart from a latch-only sense path. Its NMOS pair runs in weak inversion on a long-channel current-source tail mirrored from a 10 uA reference, and its PMOS loads are held in triode with their gates at VSS. The loads drop about 0.1 V, so the pair stays saturated with both inputs at VDD, and the tail's high output resistance keeps the output common mode, the gain and the offset nearly constant while the bitlines droop. The latch therefore decides at a fixed common mode on an amplified split.
 
@@ -17,7 +17,7 @@ The preamplifier is what sets the column apart from a latch-only sense path. Its
                  SAE ──► sense latch (StrongARM, reset to VDD while SAE is low)
                                       │ OUTP, OUTN
                                       ▼
-               RST_B ──► output latch (NAND set-reset) ──► DOUT
+               RST_B ──► output latch (inverters, NOR set-reset) ──► DOUT
 
  CLK, RST_N, REQ, WRITE, ADDR[3:0], DIN ──► sequencer ──► PRE_B, WL[15:0], WE, DIN, PAE, SAE, RST_B
  drawn core (sense_core): bias, preamp and sense latch
@@ -25,37 +25,110 @@ The preamplifier is what sets the column apart from a latch-only sense path. Its
 
 ## Results
 
-Every figure below is from the schematic, with junction areas and estimated wire loads, in the run `signoff run signoff/column.toml` of this revision (the run that CI makes). The core is not drawn yet, so no figure is from the extracted core, and the model is not built yet.
+Each figure names its view and its run. "Extracted" means the sense core drawn by layout/sense_core.py and extracted by the sign-off (capacitance only) inside the bench, with the other blocks as schematics; "schematic" means every block as its hand-written schematic, with junction areas. The CI run is `signoff run signoff/column.toml` and `signoff run signoff/sense_core.toml` as .ci/run makes them on this revision. The sign-off's tables label every row of signoff/column.toml "met on the schematic", because that configuration is of kind models; its run logs and the cells.spice of each run show that the benches that hold the core simulate "sense_core, extracted by Magic".
 
-| Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
-|---|---|---|---|---|---|---|
-| Wrong reads of the checkerboard (function, function_typical) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Read access, word line to DOUT (ns) | 3.0 | 1.31 | 1.51 | 1.24 | 1.41 | 1.40 |
-| Sense delay, 50 mV split, slower polarity (ps) | 700 | 84 | 131 | 70 | 118 | 102 |
-| Sense energy per read (fJ) | 350 | 227 | | | | |
-| Offset sigma, 30 samples (mV) | 8 | 5.57 | | | | |
-| Offset shift for 200 mV droop, worst of 30 (mV) | 3 | 1.23 | | | | |
-| Offset sigma, stretch (mV) | 5 | 5.57, unmet | | | | |
-| Kickback on a floating bitline, stretch (mV) | 5 | 66, unmet | 50, unmet | 82, unmet | 52, unmet | 61, unmet |
-| Preamplifier gain, bitlines at VDD | 2 or more | 2.55 | 3.11 | 2.13 | 2.78 | 2.71 |
-| Preamplifier gain, bitlines 200 mV down | 2 or more | 2.67 | 3.16 | 2.30 | 2.84 | 2.97 |
-| Pair drain-source voltage, inputs at VDD (kT/q) | 5 or more | 12.1 | 17.3 | 6.6 | 16.6 | 5.5 |
-| Bitline below VDD before each read, column bench (mV) | | 7.1 | 8.7 | 4.4 | 6.8 | 7.9 |
-| Output latch, SAE to DOUT, sense bench (ps) | | 314 | 496 | 242 | 400 | 406 |
+### Specification rows
 
-The rows with a limit above the preamplifier's are the specification's (signoff/column.limits.toml, a copy of the locked limits). The preamplifier rows are the project's own and follow the design review (doc/design_review.rst). The last two lines are printed for information and hold no limit. The project also holds the block budgets of the cell, precharge, write driver and sense latch as rows at every corner, and two rows for the sequencer. Rows that are not met or not built yet stand in signoff/pending, which CI prints.
+| Row | Limit | View, run | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|---|
+| Wrong reads of the checkerboard (function, function_typical) | 0 | extracted, CI | @@err_tt@@ | @@err_ss_cold@@ | @@err_ff_hot@@ | @@err_sf_cold@@ | @@err_fs_hot@@ |
+| Read access, word line to DOUT (ns) | 3.0 | extracted, CI | @@acc_tt@@ | @@acc_ss_cold@@ | @@acc_ff_hot@@ | @@acc_sf_cold@@ | @@acc_fs_hot@@ |
+| Read access (ns) | 3.0 | schematic, R1 | 1.25 | 1.43 | 1.18 | 1.34 | 1.32 |
+| Sense delay, 50 mV split, slower polarity (ps) | 700 | extracted, CI | @@sd_tt@@ | @@sd_ss_cold@@ | @@sd_ff_hot@@ | @@sd_sf_cold@@ | @@sd_fs_hot@@ |
+| Sense delay (ps) | 700 | schematic, R1 | 105 | 167 | 88 | 150 | 129 |
+| Sense energy per read (fJ) | 350 | extracted, CI | @@en_tt@@ | | | | |
+| Sense energy per read (fJ) | 350 | schematic, R1 | 277.6 | | | | |
+| Offset sigma, 30 samples (mV) | 8 | extracted, CI (tt, ff_hot) and R2 | @@os_tt@@ | 5.15 | @@os_ff_hot@@ | 5.48 | 5.35 |
+| Offset sigma, 30 samples (mV) | 8 | schematic, R3 | 5.19 | | 5.96 | | |
+| Offset shift for 200 mV droop, worst of 30 (mV) | 3 | extracted, CI (tt, ff_hot) and R2 | @@sh_tt@@ | 0.27 | @@sh_ff_hot@@ | 0.31 | 1.09 |
+| Offset shift, worst of 30 (mV) | 3 | schematic, R3 | 0.47 | | 1.09 | | |
+| Offset sigma, stretch (mV) | 5 | extracted, CI and R2 | @@os_tt@@, unmet | 5.15, unmet | @@os_ff_hot@@, unmet | 5.48, unmet | 5.35, unmet |
+| Kickback on a floating bitline, stretch (mV) | 5 | extracted, CI | @@kb_tt@@, unmet | @@kb_ss_cold@@, unmet | @@kb_ff_hot@@, unmet | @@kb_sf_cold@@, unmet | @@kb_fs_hot@@, unmet |
+| Kickback, stretch (mV) | 5 | schematic, R1 | 74.2, unmet | 57.7, unmet | 89.4, unmet | 58.5, unmet | 68.4, unmet |
+
+The offset rows run their 30 fixed-seed samples at tt and ff_hot in CI. The other three corners come from `make offset-corners` (R2). The first cut, schematic, gave 5.35 mV sigma and 0.82 mV worst shift at fs_hot and 5.41 mV and 0.94 mV at sf_cold; at ff_hot it missed the shift row with 4.98 mV, a fault of the offset bench (doc/failures.rst). Without mismatch the extracted core has a systematic offset of -0.64 mV at tt, -0.37 mV at ss_cold, -1.07 mV at ff_hot, -0.49 mV at sf_cold and -0.45 mV at fs_hot (R4).
+
+### Rows of the project
+
+| Row | Limit | View, run | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|---|
+| Bitline common mode at SAE against its intended level, sense bench (mV) | 3 | extracted, CI | @@scm_tt@@ | @@scm_ss_cold@@ | @@scm_ff_hot@@ | @@scm_sf_cold@@ | @@scm_fs_hot@@ |
+| The same, offset bench, worst of 30 samples (mV) | 3 | extracted, CI and R2 | @@ocm_tt@@ | 1.62 | @@ocm_ff_hot@@ | 1.71 | 2.07 |
+| Preamplifier gain, bitlines at VDD | 2 or more | schematic, CI | @@g_tt@@ | @@g_ss_cold@@ | @@g_ff_hot@@ | @@g_sf_cold@@ | @@g_fs_hot@@ |
+| Preamplifier gain, bitlines 200 mV down | 2 or more | schematic, CI | @@gd_tt@@ | @@gd_ss_cold@@ | @@gd_ff_hot@@ | @@gd_sf_cold@@ | @@gd_fs_hot@@ |
+| Pair drain-source voltage, inputs at VDD (kT/q) | 5 or more | schematic, CI | @@vds_tt@@ | @@vds_ss_cold@@ | @@vds_ff_hot@@ | @@vds_sf_cold@@ | @@vds_fs_hot@@ |
+| N+ areas outside NWell beyond 20 um of a substrate tie (LU.b) | 0 | drawn core, CI | @@lub@@ | | | | |
+| Spaces beside wide metal below the wide-metal rules | 0 | drawn core, CI | @@wm@@ | | | | |
+| Bitline below VDD before each read, column bench (mV) | | extracted, CI | @@pre_tt@@ | @@pre_ss_cold@@ | @@pre_ff_hot@@ | @@pre_sf_cold@@ | @@pre_fs_hot@@ |
+| Output latch, SAE to DOUT, sense bench (ps) | | extracted, CI | @@dout_tt@@ | @@dout_ss_cold@@ | @@dout_ff_hot@@ | @@dout_sf_cold@@ | @@dout_fs_hot@@ |
+
+The specification's rows stand in signoff/column.limits.toml, a copy of the locked limits, and the drawn core's sense row in signoff/sense_core.limits.toml. The project's rows follow the design review (doc/design_review.rst). The last two lines hold no limit. The project also holds the block budgets of the cell, precharge, write driver and sense latch as rows at every corner (schematic), and two rows for the sequencer. Rows that are not met or not built yet stand in signoff/pending, which CI prints. The output latch misses its 100 ps block budget, which holds no limit (doc/failures.rst).
+
+### Crossings of the supply and temperature ranges
+
+`make crossings` (R5) runs the shortest bench of each block once at three crossings of the ranges: the cell, preamplifier and latch benches on the schematic and the sense bench on the extracted core. Every block works at each; the kickback stretch row stays unmet.
+
+| Figure | ss, 1.08 V, 105 C | ff, 1.08 V, 105 C | ff, 1.32 V, -20 C |
+|---|---|---|---|
+| Sense delay, extracted (ps) | 157.1 | 107.7 | 67.9 |
+| Kickback, extracted, stretch (mV) | 38.6 | 44.3 | 60.3 |
+| Output latch, SAE to DOUT, sense bench (ps) | 389.7 | 250.3 | 165.7 |
+| Bitline common mode at SAE against its level (mV) | 1.85 | 1.34 | 0.20 |
+| Preamplifier gain, bitlines at VDD / 200 mV down | 2.96 / 3.19 | 2.43 / 2.64 | 2.33 / 2.43 |
+| Pair drain-source voltage (kT/q) | 7.62 | 5.33 | 14.86 |
+| Tail current (uA) | 22.1 | 23.7 | 25.2 |
+| Cell read current (uA) | 28.5 | 46.6 | 87.1 |
+| Write pull to 100 mV (ps) | 302.9 | 220.6 | 144.3 |
+| Precharge residue (mV) | 1.20 | 0.20 | 0.08 |
+| Sense latch alone, 100 mV input, schematic (ps) | 189.9 | 130.5 | 85.9 |
+| Latch bench wrong or disturbed states | 0 | 0 | 0 |
+
+The thinnest figure is the pair's drain-source voltage at ff, 1.08 V, 105 C, 5.33 kT/q against 5. The design holds no kit resistor or capacitor, so the crossing of passives against transistors does not apply: every resistance and capacitance in it is a transistor or a parasitic of one, and moves with the transistor corner.
+
+### Runs named above
+
+| Run | Command | View |
+|---|---|---|
+| CI | `.ci/run` on a fresh clone: `signoff run` on signoff/column.toml and signoff/sense_core.toml | extracted core where a bench holds it, other blocks schematic |
+| R1 | `signoff sim signoff/column.toml column sense --schematic` | schematic |
+| R2 | `make offset-corners`: the offset bench's 30 samples at ss_cold, sf_cold and fs_hot | extracted |
+| R3 | `signoff sim signoff/column.toml offset --schematic --samples 30` at tt and ff_hot | schematic |
+| R4 | `signoff sim signoff/column.toml offset --samples 0` at every corner | extracted, no mismatch |
+| R5 | `make crossings` | sense bench extracted, other benches schematic |
+
+## Drawn core
+
+![sense core](doc/sense_core.png)
+
+layout/sense_core.py draws the sense core (bias, preamplifier and sense latch) with the kit's PCells into build/gds/sense_core.gds, which `make gds` builds and which is never committed; `make core-png` draws the picture above with layout/plot_core.py. The cell is 6.20 um wide and 40.61 um tall (251.8 um2). That is the two bitcell pitches that the macro plan gives each core, in two tiers of cores, so the drawn core fits the plan's width, and the column needs 40.6 um of height for it.
+
+From the bottom: the tail switches and the bias switch; the tail and bias-diode units in two rows of tail, diode, tail with dummies at both ends; the sense latch, whose halves are mirrored about the centre line and whose output tracks cross once on it so that each output sees the same wiring; the preamplifier pair in two rows, A B B A over B A A B, with dummies at both ends; and the triode loads, mirrored, under the bitline pins. Substrate ties run across the cell between the groups, and the PMOS rows sit in NWell with ties. Every port is labelled on metal in the top cell.
+
+signoff/sense_core.toml checks it: zero DRC errors in the kit's deck, an LVS match against cells/sense_core.sp with its children, and the sense row on the extracted core at every corner. The project's own script layout/rules.py measures the LU.b substrate-tie distance and the wide-metal spacing rules on the same GDS (bench rules in signoff/column.toml).
+
+## Planted faults
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| tests/faults/tail_minimum_length.patch | the four preamplifier tail units typed at 0.13 um instead of 1 um, in the schematic and the layout script; the GDS is rebuilt | row preamp_gain fails (gain about 0.6) |
+| tests/faults/dropped_tail_via.patch | the vias between the tail switch columns and the tail strap left out of the layout script; the GDS is rebuilt | LVS of signoff/sense_core.toml fails |
+| tests/faults/din_every_clock.patch | the sequencer registers DIN on every clock | row din_capture fails |
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the sequencer and runs the column bench at tt (`make sim CORNER=ss_cold` for another corner) |
-| `make check` | runs the tests of the project's measurement code |
-| `make signoff` | runs the whole sign-off of signoff/column.toml |
+| `make gds` | draws the sense core into build/gds/sense_core.gds |
+| `make sim` | builds the sequencer and the core and runs the column bench at tt (`make sim CORNER=ss_cold` for another corner) |
+| `make check` | runs the tests of the project's measurement and rule code |
+| `make signoff` | runs the whole sign-off of signoff/sense_core.toml and signoff/column.toml |
+| `make offset-corners` | the offset bench's 30 samples at ss_cold, sf_cold and fs_hot, on the extracted core, outside CI (`JOBS=8` by default) |
+| `make crossings` | the cell, preamp, latch and sense benches at ss 1.08 V 105 C, ff 1.08 V 105 C and ff 1.32 V -20 C, outside CI |
+| `make core-png` | draws doc/sense_core.png from the GDS |
 
-CI (`.ci/run`) installs what it needs, builds from source, runs `signoff run` on each configuration in signoff/, prints signoff/pending and runs `make check`.
+CI (`.ci/run`) installs what it needs, builds the sequencer and the drawn core from source, runs `signoff run` on each configuration in signoff/, prints signoff/pending and runs `make check`. It takes @@ci_min@@ minutes on 8 cores (CI run of this revision), most of it the 60 offset runs on the extracted core.
 
-The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45 with OSDI and the d_cosim Icarus interface, Icarus Verilog, Python 3 with pytest, and the IHP SG13G2 kit under `PDK_ROOT`. `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure stands in signoff/pending.
+The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45 with OSDI and the d_cosim Icarus interface, Icarus Verilog, KLayout with its Python module, Python 3 with pytest, and the IHP SG13G2 kit under `PDK_ROOT`. `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure stands in signoff/pending.
 
 ## Ports
 
@@ -94,14 +167,15 @@ The preamplifier is open loop and the bias is a mirror fed from outside, so no s
 | Bench | Prints | Circuit |
 |---|---|---|
 | column | errors, access_ns, energy_fj, precharge_mv | the whole column under the sequencer in d_cosim (Icarus), controls through XSPICE bridges with 50 ps edges and sg13g2_buf_4 buffers, IBIAS from a PMOS mirror, DOUT loaded by a flip-flop input and 10 fF |
-| sense | delay_ps, kickback_mv, dout_ps | sense core and output latch on bitlines loaded by 16 unselected cells, split set through transmission gates that open 100 ps before SAE |
-| offset | offset_mv, shift_mv | sense core on loaded bitlines, binary search on the split, every decision from reset, at common modes of VDD and VDD - 200 mV |
+| sense | delay_ps, kickback_mv, dout_ps, cm_error_mv | sense core and output latch on bitlines loaded by 16 unselected cells, split set through transmission gates with half-size charge-cancelling dummies that open 300 ps before SAE |
+| offset | offset_mv, shift_mv, cm_error_mv | sense core and output latch on loaded bitlines, binary search on the split with the output latch reset before every decision, at common modes of VDD and VDD - 200 mV; reltol 1e-5 in its own deck |
 | preamp | gain_vdd, gain_droop, pair_vds_kt, tail_margin_mv, itail_ua, vocm_v | bias and preamplifier at DC |
 | cell | iread_ua, write_ok, hold_ok, precharge_mv, write_pull_ps and more | bitcells, precharge and write driver on one bitline pair |
 | latch | latch_ps_50mv, latch_ps_100mv, latch_ps_200mv, dout_ps, errors | sense latch and output latch behind 10 kOhm sources |
 | control | table_failures, din_failures | the sequencer alone in Icarus over 2000 random cycles |
+| rules | lub_violations, wide_metal_violations | layout/rules.py on build/gds/sense_core.gds, once |
 
-The column and sense figures are computed from the waveforms by benches/column_measure.py and benches/sense_measure.py, and the offset search is benches/offset_search.ctl. Their tests are in tests/. The measures written inside the cell, latch and preamp decks have no tests of their own yet.
+The column and sense figures are computed from the waveforms by benches/column_measure.py and benches/sense_measure.py, the offset search is benches/offset_search.ctl, and the rule counts come from layout/rules.py. Their tests are in tests/; the rule tests write small layouts with one known violation each into a temporary folder (tests/cases/rule_layouts.py). The measures written inside the cell, latch and preamp decks have no tests of their own yet.
 
 ## Files
 
@@ -110,7 +184,8 @@ The column and sense figures are computed from the waveforms by benches/column_m
 | cells/ | one hand-written SPICE subcircuit a block, and the sense_core and column levels |
 | rtl/sequencer.sv | the sequencer |
 | tb/ | the column bench's pattern and cosimulation top, and the sequencer bench |
+| layout/ | the layout script of the sense core, its picture script, and the project's rule script |
 | benches/ | ngspice decks and their measurement scripts |
-| signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
-| tests/ | tests of the measurement code, test cases and planted faults |
-| doc/ | the design review and the design failures |
+| signoff/ | the sign-off configurations of the column (kind models) and the drawn core (kind analog), the copies of the locked limits, and the pending list |
+| tests/ | tests of the measurement and rule code, test cases and planted faults |
+| doc/ | the design review, the design failures and the picture of the drawn core |
