@@ -90,7 +90,7 @@ The first cut was read as netlists and waveforms, from the sense and column benc
    * - F2
      - The output latch took 314 ps (tt) to 496 ps (ss_cold) from SAE to DOUT against a 100 ps budget.
      - medium
-     - The latch was rebuilt as a NOR set-reset latch behind two input inverters. It is about a third faster but still misses the budget, which holds no limit (doc/failures.rst).
+     - The latch was rebuilt as a NOR set-reset latch behind two input inverters. It takes 244 ps at tt and 396 ps at ss_cold (sense bench, extracted core), about a fifth faster, and still misses the budget, which holds no limit (doc/failures.rst).
      - Sense bench dout_ps and latch bench dout_ps and errors at every corner.
    * - F3
      - Kickback of 66 to 83 mV, mostly common mode, against the 5 mV stretch row.

@@ -43,7 +43,7 @@ The bench transmission gates of the sense and offset benches put their channel c
 Output latch slower than its budget
 -----------------------------------
 
-The NAND latch took 314 ps at tt and 496 ps at ss_cold from SAE to DOUT (sense bench), against its 100 ps budget, because of its 1 um foot devices and a three-high clear stack, and because both NAND inputs dipped together while the sense latch integrated. The NOR latch behind input inverters takes 233 ps at tt and 370 ps at ss_cold (sense bench, schematic). Its first stage can only switch once a sense latch output has fallen well below half supply, so the path does not reach 100 ps with a state-independent input. This is open. It holds no limit, and read access stays far inside its own.
+The NAND latch took 314 ps at tt and 496 ps at ss_cold from SAE to DOUT (sense bench), against its 100 ps budget, because of its 1 um foot devices and a three-high clear stack, and because both NAND inputs dipped together while the sense latch integrated. The NOR latch behind input inverters takes 244 ps at tt and 396 ps at ss_cold (sense bench on the extracted core, CI run). Its first stage can only switch once a sense latch output has fallen well below half supply, so the path does not reach 100 ps with a state-independent input. This is open. It holds no limit, and read access stays far inside its own.
 
 Sense latch offset above its budget
 -----------------------------------
@@ -53,12 +53,12 @@ With 2u/0.13u cross-coupled devices the sense latch alone showed 12.4 mV of offs
 Kickback onto the floating bitlines
 -----------------------------------
 
-When SAE rises, the latch input devices pull both preamplifier outputs down by about 180 mV, and the pair's gate-drain capacitance carries that onto the floating bitlines as a common-mode dip of 66 mV at tt and 82 mV at ff_hot (sense bench). A run of the same deck at tt with the preamplifier outputs saved shows a differential part below 10 mV, so the decision is not upset. This is far above the 20 mV first-cut budget and the 5 mV stretch row, and is open. Charge-cancelling devices on the preamplifier outputs are the planned fix.
+When SAE rises, the latch input devices pull both preamplifier outputs down by about 180 mV, and the pair's gate-drain capacitance carries that onto the floating bitlines as a common-mode dip of 66 mV at tt and 82 mV at ff_hot (sense bench). A run of the same deck at tt with the preamplifier outputs saved shows a differential part below 10 mV, so the decision is not upset. This is far above the 20 mV first-cut budget and the 5 mV stretch row, and is open. With the bench gates' charge cancelled and the core drawn, the sense bench gives 50 mV at tt and 57 mV at ff_hot on the extracted core (CI run) and 74 mV and 89 mV on the schematic (`signoff sim signoff/column.toml sense --schematic`); the difference between the two views has not been traced. Charge-cancelling devices on the preamplifier outputs are the planned fix.
 
 Drawn core with a systematic offset
 -----------------------------------
 
-The first drawing of the core ran OUTN on the track next to the latch's PMOS row over the NWell and OUTP on the track beyond it. OUTN then carried 0.33 fF more to VDD than OUTP (3.60 against 3.45 fF in all), and the offset bench without mismatch found 3.1 mV at tt and 4.7 mV at ff_hot on the extracted core, against 0.02 mV on the schematic. Copies of the extracted netlist with single pairs of couplings made equal showed that the output tracks caused 2.3 mV of it and the couplings between the outputs and the latch's tail and drains most of the rest; the input and preamplifier-output couplings moved it by less than 0.1 mV. Both latch halves now take their own output on the near track and the other output's gates on the far track, and the tracks cross once on the centre line, so each output runs half its length on each track. The outputs now carry 3.74 and 3.70 fF, and the systematic offset is -0.64 mV at tt and -1.07 mV at ff_hot (offset bench, no mismatch, extracted core). The rest comes from the crossover itself and the latch drains' couplings to the outputs, which differ by 0.03 fF.
+The first drawing of the core ran OUTN on the track next to the latch's PMOS row over the NWell and OUTP on the track beyond it. OUTN then carried 0.33 fF more to VDD than OUTP (3.60 against 3.45 fF in all), and the offset bench without mismatch found 3.1 mV at tt and 4.7 mV at ff_hot on the extracted core, against 0.02 mV on the schematic. Copies of the extracted netlist with single pairs of couplings made equal showed that the outputs' couplings to VDD caused 2.3 mV of it and their couplings to the latch's tail 0.4 mV; the input and preamplifier-output couplings each moved it by 0.1 mV or less, and all couplings made equal together left 0.02 mV. Both latch halves now take their own output on the near track and the other output's gates on the far track, and the tracks cross once on the centre line, so each output runs half its length on each track. The outputs now carry 3.74 and 3.70 fF, and the systematic offset is -0.64 mV at tt and -1.07 mV at ff_hot (offset bench, no mismatch, extracted core). The rest comes from the crossover itself and the latch drains' couplings to the outputs, which differ by 0.03 fF.
 
 Schematic offset above the drawn core's
 ---------------------------------------

@@ -25,25 +25,25 @@ The preamplifier is what sets the column apart from a latch-only sense path. Its
 
 ## Results
 
-Each figure names its view and its run. "Extracted" means the sense core drawn by layout/sense_core.py and extracted by the sign-off (capacitance only) inside the bench, with the other blocks as schematics; "schematic" means every block as its hand-written schematic, with junction areas. The CI run is `signoff run signoff/column.toml` and `signoff run signoff/sense_core.toml` as .ci/run makes them on this revision. The sign-off's tables label every row of signoff/column.toml "met on the schematic", because that configuration is of kind models; its run logs and the cells.spice of each run show that the benches that hold the core simulate "sense_core, extracted by Magic".
+Each figure names its view and its run. "Extracted" means the sense core drawn by layout/sense_core.py and extracted by the sign-off (capacitance only) inside the bench, with the other blocks as schematics; "schematic" means every block as its hand-written schematic, with junction areas. The core's schematic carries no estimated wire capacitors since it was drawn, because LVS refuses ideal elements; a copy with the first cut's estimates put back moved the schematic offset sigma by less than 0.1 mV, and the extracted core carries the real wiring. The CI run is `signoff run signoff/column.toml` and `signoff run signoff/sense_core.toml` as .ci/run makes them on this revision. The sign-off's tables label every row of signoff/column.toml "met on the schematic", because that configuration is of kind models; its run logs and the cells.spice of each run show that the benches that hold the core simulate "sense_core, extracted by Magic".
 
 ### Specification rows
 
 | Row | Limit | View, run | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|
-| Wrong reads of the checkerboard (function, function_typical) | 0 | extracted, CI | @@err_tt@@ | @@err_ss_cold@@ | @@err_ff_hot@@ | @@err_sf_cold@@ | @@err_fs_hot@@ |
-| Read access, word line to DOUT (ns) | 3.0 | extracted, CI | @@acc_tt@@ | @@acc_ss_cold@@ | @@acc_ff_hot@@ | @@acc_sf_cold@@ | @@acc_fs_hot@@ |
+| Wrong reads of the checkerboard (function, function_typical) | 0 | extracted, CI | 0 | 0 | 0 | 0 | 0 |
+| Read access, word line to DOUT (ns) | 3.0 | extracted, CI | 1.24 | 1.41 | 1.18 | 1.33 | 1.31 |
 | Read access (ns) | 3.0 | schematic, R1 | 1.25 | 1.43 | 1.18 | 1.34 | 1.32 |
-| Sense delay, 50 mV split, slower polarity (ps) | 700 | extracted, CI | @@sd_tt@@ | @@sd_ss_cold@@ | @@sd_ff_hot@@ | @@sd_sf_cold@@ | @@sd_fs_hot@@ |
+| Sense delay, 50 mV split, slower polarity (ps) | 700 | extracted, CI | 96 | 151 | 81 | 136 | 116 |
 | Sense delay (ps) | 700 | schematic, R1 | 105 | 167 | 88 | 150 | 129 |
-| Sense energy per read (fJ) | 350 | extracted, CI | @@en_tt@@ | | | | |
+| Sense energy per read (fJ) | 350 | extracted, CI | 269.4 | | | | |
 | Sense energy per read (fJ) | 350 | schematic, R1 | 277.6 | | | | |
-| Offset sigma, 30 samples (mV) | 8 | extracted, CI (tt, ff_hot) and R2 | @@os_tt@@ | 5.15 | @@os_ff_hot@@ | 5.48 | 5.35 |
+| Offset sigma, 30 samples (mV) | 8 | extracted, CI (tt, ff_hot) and R2 | 5.58 | 5.15 | 6.03 | 5.48 | 5.35 |
 | Offset sigma, 30 samples (mV) | 8 | schematic, R3 | 5.19 | | 5.96 | | |
-| Offset shift for 200 mV droop, worst of 30 (mV) | 3 | extracted, CI (tt, ff_hot) and R2 | @@sh_tt@@ | 0.27 | @@sh_ff_hot@@ | 0.31 | 1.09 |
+| Offset shift for 200 mV droop, worst of 30 (mV) | 3 | extracted, CI (tt, ff_hot) and R2 | 0.51 | 0.27 | 1.02 | 0.31 | 1.09 |
 | Offset shift, worst of 30 (mV) | 3 | schematic, R3 | 0.47 | | 1.09 | | |
-| Offset sigma, stretch (mV) | 5 | extracted, CI and R2 | @@os_tt@@, unmet | 5.15, unmet | @@os_ff_hot@@, unmet | 5.48, unmet | 5.35, unmet |
-| Kickback on a floating bitline, stretch (mV) | 5 | extracted, CI | @@kb_tt@@, unmet | @@kb_ss_cold@@, unmet | @@kb_ff_hot@@, unmet | @@kb_sf_cold@@, unmet | @@kb_fs_hot@@, unmet |
+| Offset sigma, stretch (mV) | 5 | extracted, CI and R2 | 5.58, unmet | 5.15, unmet | 6.03, unmet | 5.48, unmet | 5.35, unmet |
+| Kickback on a floating bitline, stretch (mV) | 5 | extracted, CI | 50.1, unmet | 39.2, unmet | 57.2, unmet | 40.5, unmet | 44.2, unmet |
 | Kickback, stretch (mV) | 5 | schematic, R1 | 74.2, unmet | 57.7, unmet | 89.4, unmet | 58.5, unmet | 68.4, unmet |
 
 The offset rows run their 30 fixed-seed samples at tt and ff_hot in CI. The other three corners come from `make offset-corners` (R2). The first cut, schematic, gave 5.35 mV sigma and 0.82 mV worst shift at fs_hot and 5.41 mV and 0.94 mV at sf_cold; at ff_hot it missed the shift row with 4.98 mV, a fault of the offset bench (doc/failures.rst). Without mismatch the extracted core has a systematic offset of -0.64 mV at tt, -0.37 mV at ss_cold, -1.07 mV at ff_hot, -0.49 mV at sf_cold and -0.45 mV at fs_hot (R4).
@@ -52,15 +52,15 @@ The offset rows run their 30 fixed-seed samples at tt and ff_hot in CI. The othe
 
 | Row | Limit | View, run | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|
-| Bitline common mode at SAE against its intended level, sense bench (mV) | 3 | extracted, CI | @@scm_tt@@ | @@scm_ss_cold@@ | @@scm_ff_hot@@ | @@scm_sf_cold@@ | @@scm_fs_hot@@ |
-| The same, offset bench, worst of 30 samples (mV) | 3 | extracted, CI and R2 | @@ocm_tt@@ | 1.62 | @@ocm_ff_hot@@ | 1.71 | 2.07 |
-| Preamplifier gain, bitlines at VDD | 2 or more | schematic, CI | @@g_tt@@ | @@g_ss_cold@@ | @@g_ff_hot@@ | @@g_sf_cold@@ | @@g_fs_hot@@ |
-| Preamplifier gain, bitlines 200 mV down | 2 or more | schematic, CI | @@gd_tt@@ | @@gd_ss_cold@@ | @@gd_ff_hot@@ | @@gd_sf_cold@@ | @@gd_fs_hot@@ |
-| Pair drain-source voltage, inputs at VDD (kT/q) | 5 or more | schematic, CI | @@vds_tt@@ | @@vds_ss_cold@@ | @@vds_ff_hot@@ | @@vds_sf_cold@@ | @@vds_fs_hot@@ |
-| N+ areas outside NWell beyond 20 um of a substrate tie (LU.b) | 0 | drawn core, CI | @@lub@@ | | | | |
-| Spaces beside wide metal below the wide-metal rules | 0 | drawn core, CI | @@wm@@ | | | | |
-| Bitline below VDD before each read, column bench (mV) | | extracted, CI | @@pre_tt@@ | @@pre_ss_cold@@ | @@pre_ff_hot@@ | @@pre_sf_cold@@ | @@pre_fs_hot@@ |
-| Output latch, SAE to DOUT, sense bench (ps) | | extracted, CI | @@dout_tt@@ | @@dout_ss_cold@@ | @@dout_ff_hot@@ | @@dout_sf_cold@@ | @@dout_fs_hot@@ |
+| Bitline common mode at SAE against its intended level, sense bench (mV) | 3 | extracted, CI | 0.54 | 1.33 | 1.13 | 0.26 | 2.29 |
+| The same, offset bench, worst of 30 samples (mV) | 3 | extracted, CI and R2 | 1.38 | 1.62 | 2.43 | 1.71 | 2.07 |
+| Preamplifier gain, bitlines at VDD | 2 or more | schematic, CI | 2.55 | 3.11 | 2.13 | 2.78 | 2.71 |
+| Preamplifier gain, bitlines 200 mV down | 2 or more | schematic, CI | 2.67 | 3.16 | 2.30 | 2.84 | 2.97 |
+| Pair drain-source voltage, inputs at VDD (kT/q) | 5 or more | schematic, CI | 12.1 | 17.3 | 6.6 | 16.6 | 5.5 |
+| N+ areas outside NWell beyond 20 um of a substrate tie (LU.b) | 0 | drawn core, CI | 0 | | | | |
+| Spaces beside wide metal below the wide-metal rules | 0 | drawn core, CI | 0 | | | | |
+| Bitline below VDD before each read, column bench (mV) | | extracted, CI | 6.3 | 7.7 | 3.3 | 5.9 | 7.0 |
+| Output latch, SAE to DOUT, sense bench (ps) | | extracted, CI | 244 | 396 | 181 | 318 | 308 |
 
 The specification's rows stand in signoff/column.limits.toml, a copy of the locked limits, and the drawn core's sense row in signoff/sense_core.limits.toml. The project's rows follow the design review (doc/design_review.rst). The last two lines hold no limit. The project also holds the block budgets of the cell, precharge, write driver and sense latch as rows at every corner (schematic), and two rows for the sequencer. Rows that are not met or not built yet stand in signoff/pending, which CI prints. The output latch misses its 100 ps block budget, which holds no limit (doc/failures.rst).
 
@@ -126,7 +126,7 @@ signoff/sense_core.toml checks it: zero DRC errors in the kit's deck, an LVS mat
 | `make crossings` | the cell, preamp, latch and sense benches at ss 1.08 V 105 C, ff 1.08 V 105 C and ff 1.32 V -20 C, outside CI |
 | `make core-png` | draws doc/sense_core.png from the GDS |
 
-CI (`.ci/run`) installs what it needs, builds the sequencer and the drawn core from source, runs `signoff run` on each configuration in signoff/, prints signoff/pending and runs `make check`. It takes @@ci_min@@ minutes on 8 cores (CI run of this revision), most of it the 60 offset runs on the extracted core.
+CI (`.ci/run`) installs what it needs, builds the sequencer and the drawn core from source, runs `signoff run` on each configuration in signoff/, prints signoff/pending and runs `make check`. It takes about 7.5 minutes on 8 cores (CI run of this revision), most of it the 60 offset runs on the extracted core.
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45 with OSDI and the d_cosim Icarus interface, Icarus Verilog, KLayout with its Python module, Python 3 with pytest, and the IHP SG13G2 kit under `PDK_ROOT`. `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure stands in signoff/pending.
 
