@@ -51,8 +51,9 @@ bmargin margin 0 v=v(outp)-v(outn)
 .ic v(xload.xcell12.qb)={vdd} v(xload.xcell13.qb)=0 v(xload.xcell14.qb)={vdd} v(xload.xcell15.qb)=0
 
 * At the default reltol of 1e-3 the threshold of a sample moved by about 1 mV
-* rms with the tolerance. At 1e-5 no sample moves by more than one search step
-* (0.04 mV) against 1e-6.
+* rms with the tolerance. At 1e-5, none of 30 samples at ff_hot moved by more
+* than one search step against 1e-6 (0.06 mV, with the +-60 mV bracket then in
+* use).
 .option reltol=1e-5
 
 .control
@@ -71,25 +72,16 @@ set search_stop = 3.4n
 set search_common = $supply_value
 .include benches/offset_search.ctl
 set offset_vdd = $search_result
-* common mode 50 ps before sae crosses half supply, ahead of its feedthrough
-meas tran sae_time when v(sae)=$sae_half rise=1
-let level_time = sae_time - 50p
-meas tran cm_bl find v(bl) at=$&level_time
-meas tran cm_blb find v(blb) at=$&level_time
-let cm_error = 1000 * ((cm_bl + cm_blb) / 2 - $search_common)
-set cm_error_vdd = $&cm_error
+.include benches/offset_common_mode.ctl
+set cm_error_vdd = $common_mode_error
 
 * bitlines 200 mV down
 let droop = $supply_value - 0.2
 set search_common = $&droop
 .include benches/offset_search.ctl
 set offset_droop = $search_result
-meas tran sae_time when v(sae)=$sae_half rise=1
-let level_time = sae_time - 50p
-meas tran cm_bl find v(bl) at=$&level_time
-meas tran cm_blb find v(blb) at=$&level_time
-let cm_error = 1000 * ((cm_bl + cm_blb) / 2 - $search_common)
-set cm_error_droop = $&cm_error
+.include benches/offset_common_mode.ctl
+set cm_error_droop = $common_mode_error
 
 let offset_mv = 1000 * ($offset_vdd)
 let shift_mv = 1000 * abs(($offset_droop) - ($offset_vdd))
