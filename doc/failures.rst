@@ -38,7 +38,7 @@ At ff_hot the worst offset shift of 30 samples was 4.98 mV against the 3 mV limi
 Bench gates lifted the bitlines
 -------------------------------
 
-The bench transmission gates of the sense and offset benches put their channel charge on the floating bitlines as they opened, about 40 mV above VDD at tt and 49 mV at ff_hot, 100 ps before SAE. The gates were halved, each got a half-width dummy on the bitline side switched through an inverter after its own gate, and they open 300 ps before SAE. The bitlines now sit within 2.3 mV of the intended level at every corner.
+The bench transmission gates of the sense and offset benches put their channel charge on the floating bitlines as they opened, about 40 mV above VDD at tt and 49 mV at ff_hot, 100 ps before SAE. The gates were halved, each got a half-width dummy on the bitline side switched through an inverter after its own gate, and they open 300 ps before SAE. The bitlines now sit within 2.3 mV of the intended level in the sense bench and within 2.5 mV in the offset bench's samples at every corner where they run (CI run and `make offset-corners`, extracted core).
 
 Output latch slower than its budget
 -----------------------------------
@@ -58,7 +58,7 @@ When SAE rises, the latch input devices pull both preamplifier outputs down by a
 Drawn core with a systematic offset
 -----------------------------------
 
-The first drawing of the core ran OUTN on the track next to the latch's PMOS row over the NWell and OUTP on the track beyond it. OUTN then carried 0.33 fF more to VDD than OUTP (3.60 against 3.45 fF in all), and the offset bench without mismatch found 3.1 mV at tt and 4.7 mV at ff_hot on the extracted core, against 0.02 mV on the schematic. Copies of the extracted netlist with single pairs of couplings made equal showed that the outputs' couplings to VDD caused 2.3 mV of it and their couplings to the latch's tail 0.4 mV; the input and preamplifier-output couplings each moved it by 0.1 mV or less, and all couplings made equal together left 0.02 mV. Both latch halves now take their own output on the near track and the other output's gates on the far track, and the tracks cross once on the centre line, so each output runs half its length on each track. The outputs now carry 3.74 and 3.70 fF, and the systematic offset is -0.64 mV at tt and -1.07 mV at ff_hot (offset bench, no mismatch, extracted core). The rest comes from the crossover itself and the latch drains' couplings to the outputs, which differ by 0.03 fF.
+The first drawing of the core ran OUTN on the track next to the latch's PMOS row over the NWell and OUTP on the track beyond it. OUTN then carried 0.33 fF more to VDD than OUTP (3.60 against 3.45 fF in all), and the offset bench without mismatch found 3.1 mV at tt and 4.7 mV at ff_hot on the extracted core, against 0.02 mV on the schematic. Copies of the extracted netlist with single pairs of couplings made equal showed that the outputs' couplings to VDD caused 2.3 mV of it and their couplings to the latch's tail 0.4 mV; the input and preamplifier-output couplings each moved it by 0.1 mV or less, and all couplings made equal together left 0.02 mV. Both latch halves now take their own output on the near track and the other output's gates on the far track, and the tracks cross once on the centre line, so each output runs half its length on each track. The outputs now carry 3.74 and 3.70 fF, and the systematic offset is -0.64 mV at tt and -1.07 mV at ff_hot (offset bench, no mismatch, extracted core). The rest comes from the outputs' remaining couplings, which differ by up to 0.03 fF between the two outputs; making them equal in a copy of the extracted netlist leaves 0.1 mV at tt.
 
 Schematic offset above the drawn core's
 ---------------------------------------
