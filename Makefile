@@ -6,7 +6,7 @@ RTL := rtl/sequencer.sv
 TB := tb/column_top.sv tb/pattern.sv
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all rtl gds core-png sim check signoff crossings offset-corners clean
+.PHONY: all rtl gds core-png sim check signoff crossings offset-corners model-params model-record flow plots clean
 
 all: rtl gds
 
@@ -46,6 +46,29 @@ crossings: gds
 # offset samples at the corners that ci leaves out
 offset-corners: gds
 	$(SIGNOFF) sim signoff/column.toml offset --corner ss_cold,sf_cold,fs_hot --samples 30 -j $(JOBS) --out build/offset-corners
+
+# typical model parameters for the logic bench, from the model bench at tt
+model-params: gds
+	$(SIGNOFF) sim signoff/column.toml model --corner tt --out build/model-params
+	cp build/model-params/spec/model/tt/column_params.svh model/typical/column_params.svh
+
+# read errors of the model against bitline split, outside ci
+OFFSET_VALUES ?= build/signoff/column/spec/values.csv
+READS ?= 5000
+model-record:
+	python3 benches/model_record.py --values $(OFFSET_VALUES) --params model/typical --reads $(READS) --jobs $(JOBS) --out build/model-record
+
+# sequencer through the kit's stock openroad flow
+flow:
+	sh flow/run.sh
+
+# datasheet curves, outside ci
+plots: gds
+	$(SIGNOFF) sim signoff/column.toml sense --corner tt,ss_cold,ff_hot --at split=0.02,0.03,0.05,0.1,0.2 -j $(JOBS) --out build/plots/sense
+	$(SIGNOFF) sim signoff/column.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j $(JOBS) --out build/plots/model
+	$(SIGNOFF) sim signoff/column.toml offset --samples 30 --corner tt,ff_hot -j $(JOBS) --out build/plots/offset
+	$(SIGNOFF) sim signoff/column.toml preamp --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --at droop=0,0.05,0.1,0.15,0.2,0.25,0.3 -j $(JOBS) --out build/plots/preamp
+	python3 doc/plots.py build/plots
 
 clean:
 	rm -rf build

@@ -2,6 +2,10 @@ preamplifier dc bench
 .include cells/bias.sp
 .include cells/preamp.sp
 
+* second operating point, below vdd
+.param droop=0.2
+.csparam droop={droop}
+
 * supplies
 * The preamplifier has a supply of its own, whose current is the tail current.
 vdd vdd 0 {vdd}
@@ -37,7 +41,7 @@ save v(outp) v(outn) v(xdut.cs) v(xdut.tail) v(tk) v(vdd) vpre#branch
 * inputs at vdd
 op
 let vsup = v(vdd)
-let vlow = vsup - 0.2
+let vlow = vsup - droop
 let vtop = vsup + 0.15
 set vlow = "$&vlow"
 set vtop = "$&vtop"
@@ -54,7 +58,7 @@ if length(frequency) = 1
   set gain_vdd = "$&gain"
 end
 
-* inputs 200 mV below vdd
+* inputs droop below vdd
 alter vcm dc = $vlow
 op
 let vds_tail = v(xdut.cs) - v(xdut.tail)

@@ -30,13 +30,13 @@ The plan of the column was reviewed before design by reviewers who had only the 
    * - R4
      - A 4-to-16 decode between flip-flops takes 0.41 to 0.43 ns at the slow Liberty corner with 5 % derate, against about 0.40 ns of room, and the stock flow repairs on the typical library.
      - high
-     - The address is decoded into a one-hot register when a request is taken, so each word-line flip-flop sees one two-input gate. The flow script sets the slow and fast corners.
-     - Flow bench (slow and fast slack), not built yet.
+     - The address is decoded into a one-hot register when a request is taken, so each word-line flip-flop sees one two-input gate. The flow script sets the slow and fast corners. The flow then showed the decode on the input path instead (see the sequencer review below), and every input is now registered first.
+     - Flow bench: 0.033 ns at the slow corner, 0.112 ns at the fast one (CI).
    * - R5
      - The latch law t = tau ln(V_thr / dV) ignores the StrongARM's fixed integration time. Fitted at 200 mV it is 35 to 47 % off at the 50 mV split, against 15 %.
      - high
      - Latch modelled as t0 + tau ln(V_thr / dV), fitted from two inputs that bracket the preamplified split on the extracted core. Preamplifier modelled with tanh.
-     - Model bench, not built yet.
+     - Model bench, row model_agreement: 0.04 to 0.81 % at the five corners (CI).
    * - R6
      - The bitline carries about 40 fF once the preamplifier pair is counted, not 15 fF. A precharge sized for 15 fF leaves 40 to 75 mV against the next read after a full-swing read, and the write takes about 0.8 ns.
      - medium
@@ -143,7 +143,7 @@ Review of the work orders for the drawn core and the model
    * - W3
      - A planted slip in the core's schematic alone reaches only the schematic block bench, a slip in the layout script alone is no catch unless the GDS is rebuilt, and a slip that moves t0 or tau moves the model's delay by a few picoseconds.
      - medium
-     - The circuit fault tail_minimum_length patches cells/preamp.sp and the layout script together and rebuilds the GDS. The layout fault dropped_tail_via rebuilds the GDS. The model fault follows with the model.
+     - The circuit fault tail_minimum_length patches cells/preamp.sp and the layout script together and rebuilds the GDS. The layout fault dropped_tail_via rebuilds the GDS. The model fault load_minimum_length shortens the preamplifier's loads in both and rebuilds the GDS, which moves the model's gain from 2.53 to 0.42 at tt, far beyond the margin of its row (2.11 against 2 at ff_hot).
      - [[fault]] entries of signoff/column.toml and signoff/sense_core.toml.
    * - W4
      - A pending key carries no corner, so listing offset_shift while ff_hot failed would also stop the met typical corner from gating.
@@ -155,3 +155,45 @@ Review of the work orders for the drawn core and the model
      - low
      - The cases are written at test time into a temporary folder by tests/cases/rule_layouts.py.
      - tests/test_rules.py.
+
+Review of the model and the retimed sequencer
+---------------------------------------------
+
+The model, its bench and the retimed sequencer were reviewed before landing, from the requirement, the plan, the RTL, the decks and a run of the model bench at every corner. The sequencer was driven in Icarus by a reference written from the operation table, over eight seeds of about 800 operations with 200 resets each, and its routed netlist was timed again in OpenSTA with the clear arcs enabled.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - DOUT was to be captured at the edge that ends cycle 2. At the slow corner SAE leaves the sequencer 0.42 ns after the edge, its buffer adds 0.11 ns and SAE to DOUT takes 0.40 ns at ss_cold, so DOUT settles 0.93 ns into the cycle, past a flip-flop's setup time.
+     - high
+     - DOUT is captured at the edge after the one that ends cycle 2 (fifth after the taking edge). It holds until the next read decides, after the sixth.
+     - Datasheet and README, section Operation. The testbenches drive the controls without delay, so no bench times it.
+   * - S2
+     - RST_N cleared the controls through the synchroniser's clear-to-Q and the reset tree, and at the slow corner the clear reached the registers up to 0.17 ns after the next edge, so a reset late in cycle 0 of a write could start a word-line and WE pulse of about 0.29 ns, longer than the write time.
+     - medium
+     - The controls are cleared by RST_N AND the synchroniser's second stage, so assertion passes one gate and the tree (about 0.6 ns from the pin, reaching the word-line registers 11 ps before the next edge), while the release stays synchronised. The rising edge of RST_N is a false path in the SDC. The datasheet takes the word of any write cut by reset as unknown.
+     - Flow bench (recovery from the synchroniser, 0.017 ns at the slow corner). OpenSTA with clear arcs enabled, run once by hand on the routed design.
+   * - S3
+     - The SDC's input delay of 0.30 ns was below the user's flip-flop's clock-to-Q at this tree's leaf slew (0.32 ns, 0.34 ns with the late derate, plus skew).
+     - low
+     - Input delay 0.36 ns.
+     - Flow bench.
+   * - S4
+     - A read presented with DIN unknown carries X on DIN_Q to the column until the next request, because DIN is registered with reads too.
+     - low
+     - None in the logic: WE is low on reads. The datasheet requires DIN to be 0 or 1 whenever REQ is high.
+     - Datasheet, section Operation.
+   * - S5
+     - The model's testbench held the split 1 ns before SAE against the sense deck's 2 ns, so at fs_hot the model's preamplifier reached 96 % of its final split (a bias under 0.6 ps).
+     - low
+     - The model's testbench holds the split 2 ns.
+     - Model bench.
+
+Cases worked and found sound: the operation table under back-to-back reads with REQ high at every edge, a write followed at once by a read of the same word, reads and writes of other words, idle cycles, resets asserted in every cycle and released mid-cycle, X and Z on every input during reset, and REQ held over the two ignored edges; PAE rises only after a cycle with PRE_B low; one word line at a time, WE only with a word line; the flow's corner, tree and track settings; the model's units, signs and thresholds, its time origin against the sense deck, the fit's bracket of the preamplified 50 mV split at every corner, and no parameter taken from the sense deck.

@@ -64,3 +64,13 @@ Schematic offset above the drawn core's
 ---------------------------------------
 
 Once the core was drawn, the offset bench on the schematic gave a sigma of 6.98 mV at tt and 8.42 mV at ff_hot over 30 samples, against 8 mV, while the extracted core, before its output tracks were crossed, gave 5.64 and 6.10 mV. Putting the first cut's estimated wire capacitors back into a copy of the schematic changed it by less than 0.1 mV. The sense latch's schematic wrote each of its four-finger devices as one instance, and the kit draws one length and width deviation for each instance whatever its finger count, so all four gates of a device moved together; the drawn core has four separate gates, and its extraction gives four instances. The sense latch's schematic now writes one instance for each drawn finger, as the preamplifier's always did, which gives 5.19 mV at tt and 5.96 mV at ff_hot on the schematic (30 samples each, `signoff sim signoff/column.toml offset --schematic --samples 30`). Each of those instances now takes the kit's own source and drain areas for a lone finger, larger than the shared ones of the drawing, so the schematic's sense delay is now the slower view: 105 ps at tt against 96 ps extracted (sense bench).
+
+Sequencer short of setup time at the slow corner
+------------------------------------------------
+
+Through the stock OpenROAD flow at 1 GHz, the first sequencer met the fast Liberty corner but missed setup by 0.332 ns at the slow one (1.08 V, 125 C, 5 % derate, inputs 0.30 ns after the clock from the user's flip-flops). The address decode and the take multiplexer sat between the ADDR pins and the one-hot row register, the take decision enabled 19 registers through a buffer tree (0.27 ns short between registers), and the reset tree left 0.04 ns of recovery. Registering the address at the request, as planned, had only moved the decode onto the input, where the cycle has less room than between registers. Every input is now registered at each edge behind at most its predecode or the acceptance term, the state machine acts one cycle later, the word line is the AND of two registered one-hot groups, and RST_N is released through two flip-flops. The slow corner now has 0.033 ns of setup slack and the fast one 0.112 ns of hold slack (flow bench). Each control comes one cycle later after the request, and the column bench's run was lengthened by 3 ns for it.
+
+Model fault that did not reach its row
+--------------------------------------
+
+The first planted fault for the model typed the bitcell's access devices at 0.31 um instead of 0.13 um. The model's read current fell by only 23 to 31 % (52.3 to 38.1 uA at tt, 29.7 to 22.8 uA at ss_cold), which stayed above the 20 uA row. At 1.3 um the current would have fallen far enough, but the cell could no longer be written, so the model bench would have failed before it measured anything. The model's fault now shortens the preamplifier's triode loads in the schematic and the layout script, which moves the model's gain from 2.53 to 0.42 at tt against its row of 2.

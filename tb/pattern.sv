@@ -17,10 +17,12 @@ module pattern (
     logic [5:0] operation;
     logic [1:0] wait_count;
 
+    // The sequencer ignores requests at the first two edges after reset, so the first
+    // operation advances at the third.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             operation  <= '0;
-            wait_count <= '0;
+            wait_count <= 2'd2;
         end else if (wait_count == 0) begin
             if (operation < OPERATIONS)
                 operation <= operation + 1'b1;

@@ -1,8 +1,5 @@
 `timescale 1ns/1ps
 
-// Self-checking bench of the sequencer alone: random requests against the operation table.
-// Inputs change 100 ps after the clock edge, as from a user's flip-flops, so DIN and ADDR
-// move to the next request right after the edge that takes the current one.
 module sequencer_tb;
 
     localparam int CYCLES = 2000;
@@ -21,10 +18,16 @@ module sequencer_tb;
 
     always #0.5 clk = !clk;
 
-    // reference state: cycle of the current operation, 3 when idle
+    // reference at the user's edges: cycle of the current operation, 3 when idle
     int          phase = 3;
     logic        op_write, op_din;
     logic [3:0]  op_addr;
+    int          released = 0;
+
+    // the controls follow the reference one cycle later
+    int          control_phase = 3;
+    logic        control_write, control_din;
+    logic [3:0]  control_addr;
     logic        out_of_reset = 1'b0;
     logic        last_pae = 1'b0;
     int          table_failures = 0;
@@ -40,7 +43,21 @@ module sequencer_tb;
 
     always @(posedge clk) begin
         logic taken;
-        taken = rst_n && req && (phase == 2 || phase == 3);
+
+        // RST_N is released through two flip-flops, so a request at either of the first
+        // two edges after it rises is ignored and RST_B rises at the third
+        if (!rst_n)
+            released = 0;
+        else if (released < 3)
+            released++;
+        out_of_reset <= released == 3;
+
+        control_phase <= phase;
+        control_write <= op_write;
+        control_din   <= op_din;
+        control_addr  <= op_addr;
+
+        taken = released == 3 && req && (phase == 2 || phase == 3);
         if (!rst_n)
             phase <= 3;
         else if (taken) begin
@@ -52,48 +69,47 @@ module sequencer_tb;
             phase <= phase + 1;
         else
             phase <= 3;
-        if (rst_n)
-            out_of_reset <= 1'b1;
 
-        // next request, presented after the edge
+        // next request 100 ps after the edge, as from the user's flip-flops, so DIN and ADDR
+        // move on right after the edge that takes the current request. REQ is held high under
+        // reset and at the first two edges after it, so the ignored requests are checked too.
         #0.1;
-        if (rst_n) begin
-            req   <= $urandom(seed) % 4 != 0;
-            write <= $urandom % 2;
-            addr  <= $urandom % 16;
-            din   <= $urandom % 2;
-        end
+        req   <= released < 2 || $urandom(seed) % 4 != 0;
+        write <= $urandom % 2;
+        addr  <= $urandom % 16;
+        din   <= $urandom % 2;
     end
 
     // check the controls in the middle of every cycle
     always @(negedge clk) begin
         logic        exp_pre_b, exp_we, exp_pae, exp_sae;
         logic [15:0] exp_wl;
-        exp_pre_b = phase == 1 || (phase == 2 && !op_write);
-        exp_wl    = phase == 1 ? 16'b1 << op_addr : '0;
-        exp_we    = phase == 1 && op_write;
-        exp_pae   = phase != 3 && !op_write;
-        exp_sae   = phase == 2 && !op_write;
+        exp_pre_b = control_phase == 1 || (control_phase == 2 && !control_write);
+        exp_wl    = control_phase == 1 ? 16'b1 << control_addr : '0;
+        exp_we    = control_phase == 1 && control_write;
+        exp_pae   = control_phase != 3 && !control_write;
+        exp_sae   = control_phase == 2 && !control_write;
 
-        if ($isunknown({pre_b, wl, we, din_q, pae, sae, rst_b}))
+        // $isunknown of a concatenation turns true on known bits in Icarus 13, so reduce to x instead
+        if ((^{pre_b, wl, we, din_q, pae, sae, rst_b}) === 1'bx)
             fail($sformatf("unknown output %b %h %b %b %b %b %b", pre_b, wl, we, din_q, pae, sae, rst_b));
-        if (pre_b !== exp_pre_b) fail($sformatf("pre_b %b in cycle %0d", pre_b, phase));
-        if (wl !== exp_wl) fail($sformatf("wl %h in cycle %0d", wl, phase));
-        if (we !== exp_we) fail($sformatf("we %b in cycle %0d", we, phase));
-        if (pae !== exp_pae) fail($sformatf("pae %b in cycle %0d", pae, phase));
-        if (sae !== exp_sae) fail($sformatf("sae %b in cycle %0d", sae, phase));
+        if (pre_b !== exp_pre_b) fail($sformatf("pre_b %b in cycle %0d", pre_b, control_phase));
+        if (wl !== exp_wl) fail($sformatf("wl %h in cycle %0d", wl, control_phase));
+        if (we !== exp_we) fail($sformatf("we %b in cycle %0d", we, control_phase));
+        if (pae !== exp_pae) fail($sformatf("pae %b in cycle %0d", pae, control_phase));
+        if (sae !== exp_sae) fail($sformatf("sae %b in cycle %0d", sae, control_phase));
         if (rst_b !== out_of_reset) fail($sformatf("rst_b %b", rst_b));
         if (pae && !last_pae && pre_b) fail("pae rose while the bitlines float");
         last_pae = pae;
 
-        if (phase == 1 && op_write) begin
+        if (control_phase == 1 && control_write) begin
             writes++;
-            if (din_q !== op_din) begin
+            if (din_q !== control_din) begin
                 din_failures++;
-                fail($sformatf("write of %b to word %0d drives %b", op_din, op_addr, din_q));
+                fail($sformatf("write of %b to word %0d drives %b", control_din, control_addr, din_q));
             end
         end
-        if (phase == 2 && !op_write)
+        if (control_phase == 2 && !control_write)
             reads++;
     end
 

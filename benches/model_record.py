@@ -1,0 +1,113 @@
+#!/usr/bin/env python3
+"""Read errors of the model against bitline split, outside CI.
+
+Each split runs as its own Icarus process. The offset sigma is the offset_sigma
+row at tt of a sign-off run's values.csv, and the Gaussian expectation beside
+each count is the share of offsets that would turn the achieved split over.
+"""
+
+import argparse
+import concurrent.futures
+import csv
+import math
+import os
+import re
+import subprocess
+import sys
+
+SPLITS_MV = (1, 2, 3, 4, 5, 6, 8, 10, 12, 15, 20, 25, 30)
+FIGURE = re.compile(r"^([a-z_]+) = (\S+)$")
+
+
+def offset_sigma(path, corner="tt"):
+    """Offset sigma in mV of the offset_sigma row at one corner."""
+    found = []
+    with open(path, newline="") as handle:
+        for row in csv.DictReader(handle):
+            if row.get("row") == "offset_sigma" and row.get("where", "").startswith(f"{corner},"):
+                try:
+                    found.append(float(row["value"]))
+                except (TypeError, ValueError):
+                    raise ValueError(f"{path}: unparsed offset_sigma value {row.get('value')!r}") from None
+    if len(found) != 1:
+        raise ValueError(f"{path}: {len(found)} offset_sigma rows at {corner}, expected 1")
+    if not found[0] > 0:
+        raise ValueError(f"{path}: offset sigma {found[0]} is not positive")
+    return found[0]
+
+
+def figures(log, names=("achieved_mv", "reads", "errors", "late", "slowest_ps")):
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line.strip())
+        if match and match.group(1) in names:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise ValueError(f"unparsed {match.group(1)} value {match.group(2)!r}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"missing figures: {', '.join(missing)}")
+    return found
+
+
+def expected_errors(split_mv, sigma_mv, reads):
+    """Reads whose offset exceeds the split, against it: reads x Q(split / sigma)."""
+    return reads * 0.5 * math.erfc(split_mv / sigma_mv / math.sqrt(2))
+
+
+def run_split(program, split_mv, sigma_mv, reads, seed):
+    result = subprocess.run(
+        ["vvp", "-n", program, f"+split_mv={split_mv}", f"+sigma_mv={sigma_mv}", f"+reads={reads}", f"+seed={seed}"],
+        capture_output=True, text=True, timeout=7200)
+    if result.returncode != 0:
+        raise RuntimeError(f"split {split_mv} mV: vvp exited with {result.returncode}")
+    return figures(result.stdout)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--values", required=True, help="values.csv of a run with the offset_sigma row at tt")
+    parser.add_argument("--params", required=True, help="folder that holds column_params.svh")
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--reads", type=int, default=2000)
+    parser.add_argument("--jobs", type=int, default=8)
+    arguments = parser.parse_args(argv[1:])
+
+    try:
+        sigma = offset_sigma(arguments.values)
+        os.makedirs(arguments.out, exist_ok=True)
+        program = os.path.join(arguments.out, "model_record_tb.vvp")
+        compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", arguments.params, "-o", program,
+                                   "tb/model_record_tb.sv", "model/column.sv"], capture_output=True, text=True)
+        if compiled.returncode != 0:
+            raise RuntimeError(f"iverilog: {compiled.stderr.strip()}")
+        with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
+            runs = {split: pool.submit(run_split, program, split, sigma, arguments.reads, 1000 + index)
+                    for index, split in enumerate(SPLITS_MV)}
+            results = {split: run.result() for split, run in runs.items()}
+    except (OSError, ValueError, RuntimeError, subprocess.TimeoutExpired) as error:
+        print(f"model_record: {error}", file=sys.stderr)
+        return 1
+
+    lines = [
+        f"Model read errors against bitline split, {arguments.reads} reads a split, offset sigma {sigma:.3g} mV "
+        f"(offset_sigma at tt in {arguments.values}), parameters from {arguments.params}.",
+        "",
+        "| Split set (mV) | Split at SAE (mV) | Errors | Error rate | Gaussian expectation | Decided after 1 ns | Slowest decision (ps) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for split, result in results.items():
+        expectation = expected_errors(result["achieved_mv"], sigma, result["reads"])
+        lines.append(f"| {split} | {result['achieved_mv']:.2f} | {result['errors']:.0f} | "
+                     f"{result['errors'] / result['reads']:.4f} | {expectation:.1f} | {result['late']:.0f} | "
+                     f"{result['slowest_ps']:.1f} |")
+    text = "\n".join(lines) + "\n"
+    with open(os.path.join(arguments.out, "model-record.md"), "w") as handle:
+        handle.write(text)
+    print(text, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

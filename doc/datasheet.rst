@@ -1,0 +1,1043 @@
+vitsense-column datasheet
+=========================
+
+vitsense-column is one read column of an L1 SRAM on IHP SG13G2, built from sg13_lv devices for a 1.08 to 1.32 V supply and -20 to 105 C. It holds 16 six-transistor cells on one bitline pair, a precharge and equalizer, a write driver, and a sense path in which an NMOS preamplifier drives a StrongARM sense latch and a NOR set-reset output latch. The preamplifier pair runs in weak inversion on a long-channel tail mirrored from a 10 uA reference, with PMOS loads held in triode, so the latch decides at a fixed common mode on an amplified split while the bitlines droop. A synthesisable SystemVerilog sequencer, clocked from outside at 1 GHz, orders precharge, word line, write and sense. A timed real-number SystemVerilog model of the column is fitted at every corner to block simulations of the drawn and extracted sense core.
+
+Block diagram
+-------------
+
+::
+
+    WL[15:0] ──► 16 bitcells ──┬── BL ───────────┬──────────────► preamp INP
+                               └── BLB ──────────┼──┬───────────► preamp INN
+    PRE_B ──► precharge and equalize      write driver ◄── WE, DIN
+
+    IBIAS ──► bias mirror ── VBN ──► preamp (weak-inversion pair, long-L tail, triode loads) ◄── PAE
+                                         │ PREP, PREN
+                                         ▼
+                    SAE ──► sense latch (StrongARM, reset to VDD while SAE is low)
+                                         │ OUTP, OUTN
+                                         ▼
+                  RST_B ──► output latch (inverters, NOR set-reset) ──► DOUT
+
+    CLK, RST_N, REQ, WRITE, ADDR[3:0], DIN ──► sequencer ──► PRE_B, WL[15:0], WE, DIN, PAE, SAE, RST_B
+    drawn core (sense_core): bias, preamp and sense latch
+
+Ports
+-----
+
+The column (cells/column.sp) has these ports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - cells, precharge and write driver
+   * - VDDS
+     - supply
+     - bias, preamplifier, sense latch and output latch. It is tied to VDD in use and kept apart so that sense energy can be measured.
+   * - WL0 to WL15
+     - input
+     - word lines, active high, one at a time
+   * - PRE_B
+     - input
+     - precharge and equalize, active low
+   * - WE
+     - input
+     - write enable, active high
+   * - DIN
+     - input
+     - write data from the sequencer's DIN_Q. A 1 stores a high on the BL side.
+   * - PAE
+     - input
+     - preamplifier tail enable, active high
+   * - SAE
+     - input
+     - sense enable, active high. Low resets the sense latch.
+   * - RST_B
+     - input
+     - output latch reset, active low. DOUT is 0 after reset.
+   * - IBIAS
+     - input
+     - reference current, 10 uA into the pin
+   * - DOUT
+     - output
+     - read data, 1 when BL was above BLB, held until the next read decides
+
+The sequencer (rtl/sequencer.sv) has these ports. Its outputs drive the column inputs of the same name, and DIN_Q drives the column's DIN.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - clock, 1 GHz, from outside
+   * - RST_N
+     - input
+     - reset, active low. It clears the sequencer at once and is released through two flip-flops.
+   * - REQ
+     - input
+     - request, sampled at every rising edge
+   * - WRITE
+     - input
+     - 1 for a write, 0 for a read, sampled with REQ
+   * - ADDR[3:0]
+     - input
+     - word address, sampled with REQ
+   * - DIN
+     - input
+     - write data, sampled with REQ
+   * - PRE_B, WL[15:0], WE, PAE, SAE, RST_B
+     - output
+     - column controls, each straight from a flip-flop
+   * - DIN_Q
+     - output
+     - the DIN presented with a taken request, from its cycle 0 until the cycle 0 of the next one
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Quantity
+     - Range
+   * - VDD, VDDS
+     - 1.08 to 1.32 V, VDDS tied to VDD
+   * - Temperature
+     - -20 to 105 C
+   * - IBIAS
+     - 10 uA into the pin
+   * - Clock
+     - 1 GHz, from outside
+   * - Devices
+     - sg13_lv only, no kit resistor or capacitor
+
+Every figure below is taken at one of five corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 26 12 14 32
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Chosen for
+   * - tt
+     - tt
+     - 1.20 V
+     - 25 C
+     - typical
+   * - ss_cold
+     - ss, wcs passives
+     - 1.08 V
+     - -20 C
+     - slowest sense, tail headroom
+   * - ff_hot
+     - ff, bcs passives
+     - 1.32 V
+     - 105 C
+     - leakage, energy, kickback, lowest gain
+   * - sf_cold
+     - sf
+     - 1.08 V
+     - -20 C
+     - weakest write
+   * - fs_hot
+     - fs
+     - 1.08 V
+     - 105 C
+     - preamplifier pair nearest triode, weakest hold
+
+Operation
+---------
+
+An operation takes three clock cycles. The sequencer registers REQ, WRITE, ADDR and DIN at every rising edge. It takes a request at an edge where REQ is high, unless that edge starts cycle 0 or 1 of the operation before, and starts the new operation's cycle 0 at the next edge. Back-to-back requests are therefore taken every third edge. The address is decoded into a one-hot register, and every control comes straight from a flip-flop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Control
+     - Cycle 0
+     - Cycle 1
+     - Cycle 2, read
+     - Cycle 2, write
+   * - PRE_B
+     - 0
+     - 1
+     - 1
+     - 0
+   * - WL[ADDR]
+     - 0
+     - 1
+     - 0
+     - 0
+   * - WE
+     - 0
+     - 1 for a write
+     - 0
+     - 0
+   * - PAE
+     - 1 for a read
+     - 1 for a read
+     - 1
+     - 0
+   * - SAE
+     - 0
+     - 0
+     - 1
+     - 0
+
+In cycle 0 the bitlines are precharged and equalized, and for a read the preamplifier tail is switched on while the bitlines are still held. In cycle 1 precharge is released and the addressed word line rises. For a write the write driver pulls one bitline to VSS and the cell flips. For a read SAE rises at the start of cycle 2, when the word line falls, and DOUT takes the decision within that cycle. PAE stays high from one read into the next and falls only at a cycle 0 that starts a write or an idle cycle, so the tail is never switched on while the bitlines float.
+
+The diagram shows a read of word a taken at edge 0, followed by a write of d into word b taken at edge 3, at 1 ns per cycle. Inputs are drawn changing at the edges; the testbenches change them 100 ps after.
+
+::
+
+    edge         0     1     2     3     4     5     6     7
+    CLK       ___/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\
+    REQ       ‾‾‾\___________/‾‾‾‾‾\___________________________
+    WRITE     _______________/‾‾‾‾‾\___________________________
+    ADDR, DIN =a=X-----------X=b,d=X---------------------------
+    PRE_B     _______________/‾‾‾‾‾‾‾‾‾‾‾\_____/‾‾‾‾‾\_________
+    WL[a]     _______________/‾‾‾‾‾\___________________________
+    WL[b]     _________________________________/‾‾‾‾‾\_________
+    WE        _________________________________/‾‾‾‾‾\_________
+    DIN_Q     =========previous==========X==========d==========
+    PAE       _________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____________________
+    SAE       _____________________/‾‾‾‾‾\_____________________
+    DOUT      =======previous========X=========word a==========
+
+Word line to DOUT (read access) is 1.18 to 1.41 ns over the corners, so DOUT settles 0.18 to 0.41 ns after SAE reaches the column. From the clock the path is longer. At the slow corner SAE leaves the sequencer 0.42 ns after the edge (flow bench, slow Liberty), the column's control buffer adds about 0.11 ns and SAE to DOUT takes up to 0.40 ns (sense bench, ss_cold, extracted), so DOUT can settle 0.93 ns into cycle 2, too late for a flip-flop on the edge that ends it. DOUT must therefore be captured at the edge that ends the cycle after cycle 2, the fifth edge after the one that takes the read. It holds until the next read decides, no earlier than the sixth edge.
+
+DIN is registered with every request, reads included, and must be 0 or 1 whenever REQ is high, because DIN_Q carries it to the column until the next request is taken.
+
+While RST_N is low the sequencer holds every control low, PRE_B and RST_B included. The bitlines are then precharged and DOUT is 0. RST_N is released through two flip-flops, so requests at the first two rising edges after its release are ignored and RST_B rises at the third. It clears the controls through one gate and the reset tree, which at the slow corner takes about 0.6 ns from the pin, so a reset that arrives late in a cycle may still let the next edge start its controls. A reset during an operation cuts it, and the word of a write cut in any of its cycles must be taken as unknown.
+
+Electrical characteristics
+--------------------------
+
+"Extracted" means the sense core drawn by layout/sense_core.py and extracted by the sign-off (capacitance only) inside the bench, with the other blocks as schematics. "Schematic" means every block as its hand-written schematic, with junction areas. The runs are listed under Runs. Limits marked as the specification's are its binding rows, or its stretch rows where marked so. The other limits are rows or budgets of the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 14 9 9 9 9 9
+
+   * - Figure
+     - Limit
+     - View, run
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - Wrong reads of the 16-word checkerboard
+     - 0, specification
+     - extracted, CI
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Read access, word line to DOUT (ns)
+     - 3.0, specification
+     - extracted, CI
+     - 1.24
+     - 1.41
+     - 1.18
+     - 1.33
+     - 1.31
+   * - Read access (ns)
+     - 3.0, specification
+     - schematic, R1
+     - 1.25
+     - 1.43
+     - 1.18
+     - 1.34
+     - 1.32
+   * - Sense delay, 50 mV split, slower polarity (ps)
+     - 700, specification
+     - extracted, CI
+     - 96
+     - 151
+     - 81
+     - 136
+     - 116
+   * - Sense delay (ps)
+     - 700, specification
+     - schematic, R1
+     - 105
+     - 167
+     - 88
+     - 150
+     - 129
+   * - SAE to DOUT, sense bench (ps)
+     -
+     - extracted, CI
+     - 244
+     - 396
+     - 181
+     - 318
+     - 308
+   * - Kickback on a floating bitline (mV)
+     - 5, specification, stretch
+     - extracted, CI
+     - 50.1
+     - 39.2
+     - 57.2
+     - 40.5
+     - 44.2
+   * - Kickback (mV)
+     - 5, specification, stretch
+     - schematic, R1
+     - 74.2
+     - 57.7
+     - 89.4
+     - 58.5
+     - 68.4
+   * - Bitline common mode at SAE against its intended level, sense bench (mV)
+     - 3
+     - extracted, CI
+     - 0.54
+     - 1.33
+     - 1.13
+     - 0.26
+     - 2.29
+   * - Bitline below VDD before each read, column bench (mV)
+     -
+     - extracted, CI
+     - 6.3
+     - 7.7
+     - 3.3
+     - 5.9
+     - 7.0
+
+Sense delay falls slowly with the bitline split, because the preamplifier saturates and the latch has a fixed integration time. The model follows the extracted core within 4.4 % from 20 to 200 mV (tt, 200 mV) and within 0.8 % at the 50 mV design point.
+
+.. figure:: sense_delay_split.png
+   :alt: sense delay against bitline split
+
+   Sense delay against bitline split at tt, ss_cold and ff_hot. Extracted core from run P1, model from run P3 with the parameters of run P2.
+
+Blocks
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 14 9 9 9 9 9
+
+   * - Figure
+     - Limit
+     - View, run
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - Preamplifier gain, bitlines at VDD
+     - 2 or more
+     - schematic, CI
+     - 2.55
+     - 3.11
+     - 2.13
+     - 2.78
+     - 2.71
+   * - Preamplifier gain, bitlines 200 mV down
+     - 2 or more
+     - schematic, CI
+     - 2.67
+     - 3.16
+     - 2.30
+     - 2.84
+     - 2.97
+   * - Pair drain-source voltage, inputs at VDD (kT/q)
+     - 5 or more
+     - schematic, CI
+     - 12.1
+     - 17.3
+     - 6.6
+     - 16.6
+     - 5.5
+   * - Tail current (uA)
+     - 20, budget
+     - schematic, P5
+     - 23.5
+     - 21.3
+     - 25.2
+     - 21.9
+     - 23.2
+   * - Tail drain-source margin, bitlines 200 mV down (mV)
+     -
+     - schematic, P5
+     - 327
+     - 135
+     - 541
+     - 160
+     - 297
+   * - Preamplifier output common mode (V)
+     -
+     - schematic, P5
+     - 1.075
+     - 0.960
+     - 1.182
+     - 0.968
+     - 0.900
+   * - Cell read current (uA)
+     - 20 or more
+     - schematic, P6
+     - 53.9
+     - 29.8
+     - 74.9
+     - 34.4
+     - 41.7
+   * - Write enable to the low bitline at 100 mV (ps)
+     - 400
+     - schematic, P6
+     - 196
+     - 283
+     - 169
+     - 260
+     - 234
+   * - Bitline below VDD 0.8 ns after precharge starts (mV)
+     - 10
+     - schematic, P6
+     - 0.16
+     - 0.60
+     - 0.16
+     - 0.13
+     - 0.66
+   * - Sense latch alone, 100 mV input (ps)
+     - 300
+     - schematic, P6
+     - 122
+     - 196
+     - 96
+     - 178
+     - 139
+   * - Output latch, sense latch output to DOUT, latch bench (ps)
+     - 100, budget
+     - schematic, P6
+     - 170
+     - 303
+     - 107
+     - 213
+     - 230
+
+The preamplifier gain stays at 2.1 or more over a 300 mV fall of the bitline common mode at every corner, and moves by at most 0.34 (fs_hot) over that range.
+
+.. figure:: preamp_gain_cm.png
+   :alt: preamplifier gain against bitline common mode
+
+   Preamplifier gain against the bitline common mode below VDD at the five corners, schematic, run P5. The dotted line is the 2 V/V row.
+
+Offset
+~~~~~~
+
+Offset is input-referred, untrimmed and found by a binary search on the split with the output latch reset before every decision. Each corner runs 30 fixed-seed mismatch samples. The shift is the change of each sample's offset as the bitline common mode falls 200 mV from VDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 14 9 9 9 9 9
+
+   * - Figure
+     - Limit
+     - View, run
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - Offset sigma, 30 samples (mV)
+     - 8, specification
+     - extracted, CI and R2
+     - 5.58
+     - 5.15
+     - 6.03
+     - 5.48
+     - 5.35
+   * - Offset sigma (mV)
+     - 8, specification
+     - schematic, R3
+     - 5.19
+     -
+     - 5.96
+     -
+     -
+   * - Offset sigma (mV)
+     - 5, specification, stretch
+     - extracted, CI and R2
+     - 5.58
+     - 5.15
+     - 6.03
+     - 5.48
+     - 5.35
+   * - Offset shift for 200 mV droop, worst of 30 (mV)
+     - 3, specification
+     - extracted, CI and R2
+     - 0.51
+     - 0.27
+     - 1.02
+     - 0.31
+     - 1.09
+   * - Offset shift, worst of 30 (mV)
+     - 3, specification
+     - schematic, R3
+     - 0.47
+     -
+     - 1.09
+     -
+     -
+   * - Bitline common mode at SAE against its level, offset bench, worst of 30 (mV)
+     - 3
+     - extracted, CI and R2
+     - 1.38
+     - 1.62
+     - 2.43
+     - 1.71
+     - 2.07
+   * - Systematic offset, no mismatch (mV)
+     -
+     - extracted, R4
+     - -0.64
+     - -0.37
+     - -1.07
+     - -0.49
+     - -0.45
+
+CI runs tt and ff_hot, and R2 runs the other three corners. Run P4 repeated the CI run at tt and ff_hot and gave the same sigma. The mean of the 30 samples is 0.63 mV at tt and 0.77 mV at ff_hot (P4).
+
+.. figure:: offset_histogram.png
+   :alt: histogram of the input-referred offset
+
+   Input-referred offset of the 30 mismatch samples at tt and ff_hot, extracted core, run P4.
+
+Energy and static current
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Sense energy is the energy per read drawn from VDDS, which feeds the bias, preamplifier, sense latch and output latch and carries the IBIAS reference, over back-to-back reads of three 1 ns cycles. Bitline precharge, the write driver, the cells and the word lines are excluded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Limit
+     - View, run
+     - tt
+   * - Sense energy per read (fJ)
+     - 350, specification
+     - extracted, CI
+     - 269.4
+   * - Sense energy per read (fJ)
+     - 350, specification
+     - schematic, R1
+     - 277.6
+
+The bias draws the 10 uA of IBIAS at all times. While PAE is high the tail draws its own current as well. The static power below is computed from these currents and the corner's supply, with the tail currents of run P5 (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - Static current, PAE low (uA)
+     - 10
+     - 10
+     - 10
+     - 10
+     - 10
+   * - Static current, PAE high (uA)
+     - 33.5
+     - 31.3
+     - 35.2
+     - 31.9
+     - 33.2
+   * - Static power, PAE high (uW)
+     - 40.2
+     - 33.8
+     - 46.5
+     - 34.4
+     - 35.9
+   * - Static energy over a 3 ns read (fJ)
+     - 120.5
+     - 101.5
+     - 139.5
+     - 103.2
+     - 107.7
+
+At tt the static share is 120.5 fJ of the 269.4 fJ per read. The rest is drawn as the latches and the preamplifier outputs switch.
+
+Drawn core
+----------
+
+The sense core (bias, preamplifier and sense latch) is drawn by layout/sense_core.py with the kit's PCells. signoff/sense_core.toml checks it with zero DRC errors in the kit's deck, an LVS match against cells/sense_core.sp, and the sense row on the extracted core at every corner. The project's layout/rules.py measures the LU.b substrate-tie distance and the wide-metal spacing rules on the same layout, with zero violations of each (CI).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - Width
+     - 6.20 um, two bitcell pitches
+   * - Height
+     - 40.61 um
+   * - Area
+     - 251.8 um2
+
+The macro places the cores in two tiers, so each core takes two bitcell pitches of width. From the bottom the cell holds the tail and bias switches, the tail and bias-diode units in two rows with dummies, the sense latch mirrored about the centre line with its output tracks crossed once on it, the preamplifier pair as a common-centroid quad in two rows (A B B A over B A A B) with dummies, and the triode loads under the bitline pins.
+
+.. figure:: sense_core.png
+   :alt: drawn sense core
+
+   The drawn sense core, from build/gds/sense_core.gds (make core-png).
+
+Model
+-----
+
+model/column.sv is a timed real-number model of the column. It has the column's ports less VSS, and VDD, VDDS and IBIAS are real inputs. Its parameters are written into column_params.svh by the model bench at each corner, and model/typical/column_params.svh holds those of tt for the sequencer benches.
+
+Equations
+~~~~~~~~~
+
+The model steps at 1 ps. A precharge (PRE_B low) holds both bitlines at VDD, and a write (WE high) drives them to DIN. Otherwise a cell whose word line is high discharges the bitline on its low side:
+
+.. math::
+
+   C_{BL} \frac{dV_{BL}}{dt} = -I_{read}
+
+The preamplifier output moves toward a hyperbolic tangent of the split with a first-order time constant while PAE is high:
+
+.. math::
+
+   \tau_p \frac{dv_p}{dt} = I_{tail} R_L \tanh\frac{\Delta V_{BL} + V_{os}}{2 n V_T} - v_p,
+   \qquad I_{tail} = I_{tail,0} \frac{I_{BIAS}}{10\,\mu A},
+   \qquad n = \frac{I_{tail,0} R_L}{2 V_T A_0}
+
+where V_T is kT/q at the corner temperature, A_0 the small-signal gain and V_os an input offset that a testbench may set. At the rising edge of SAE the sense latch takes v_p and decides after
+
+.. math::
+
+   t_d = t_0 + \tau_l \ln\frac{V_{DDS}/2}{|v_p|}
+
+with t_d no shorter than t_0, which is the StrongARM stage's fixed integration time. DOUT follows the decision after t_out unless RST_B is low, and holds until the next decision. A cell takes DIN once its word line and WE have overlapped for t_write.
+
+Parameters
+~~~~~~~~~~
+
+The model bench (benches/model.py) measures every parameter at the corner from block simulations. The bitline figures come from the cells as schematics with the extracted core on the bitlines. I_read is the mean cell current while the split runs from 10 to 50 mV, and C_BL is that current times the time of those 40 mV. The preamplifier figures come from the extracted core loaded by its latch. R_L is the fully steered output split over the tail current, and tau_p is 1/(2 pi f_3dB). t_0 and tau_l are fitted on the extracted core, driven by its own preamplifier, from two latch inputs that bracket the preamplified 50 mV split. No parameter is taken from the sense deck that the model is compared with.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 10 10 10 10 10
+
+   * - Parameter (run P2)
+     - View
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - I_read, cell read current (uA)
+     - schematic cells, extracted core
+     - 52.3
+     - 29.7
+     - 71.2
+     - 34.0
+     - 40.9
+   * - C_BL, bitline capacitance (fF)
+     - schematic cells, extracted core
+     - 33.1
+     - 34.0
+     - 33.1
+     - 33.8
+     - 33.4
+   * - t_write, word line to the written cell at half supply (ps)
+     - schematic cells, extracted core
+     - 156
+     - 261
+     - 118
+     - 235
+     - 182
+   * - I_tail,0, tail current (uA)
+     - extracted
+     - 23.2
+     - 21.1
+     - 25.0
+     - 21.6
+     - 23.0
+   * - A_0, preamplifier gain with its latch
+     - extracted
+     - 2.53
+     - 3.08
+     - 2.11
+     - 2.76
+     - 2.70
+   * - R_L, load resistance (kOhm)
+     - extracted
+     - 11.7
+     - 13.2
+     - 11.8
+     - 11.4
+     - 20.6
+   * - n, slope factor
+     - extracted
+     - 2.09
+     - 2.08
+     - 2.14
+     - 2.05
+     - 2.70
+   * - tau_p, preamplifier time constant (ps)
+     - extracted
+     - 261
+     - 297
+     - 245
+     - 269
+     - 331
+   * - t_0, latch integration time (ps)
+     - extracted
+     - 72.3
+     - 120.1
+     - 57.9
+     - 100.5
+     - 94.9
+   * - tau_l, latch regeneration time constant (ps)
+     - extracted
+     - 14.2
+     - 22.2
+     - 12.2
+     - 23.3
+     - 14.4
+   * - Latch inputs of the fit, low and high (mV)
+     - extracted
+     - 62.7, 205.2
+     - 73.1, 224.8
+     - 52.8, 190.2
+     - 68.2, 205.4
+     - 67.6, 251.3
+   * - t_out, sense latch output to DOUT (ps)
+     - schematic behind the extracted core
+     - 160
+     - 287
+     - 107
+     - 204
+     - 210
+
+Agreement
+~~~~~~~~~
+
+The model testbench (tb/model_sense_tb.sv) lets a word line discharge the bitlines to the split, holds it for 2 ns, as the sense bench does, and raises SAE, once for each polarity. The model bench runs it in Icarus at 50 mV, and then the sense deck on the transistors with the core extracted, at the same corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 10 10 10 10 10
+
+   * - Figure
+     - View, run
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - Sense delay, 50 mV split (ps)
+     - model, P2
+     - 95.5
+     - 150.5
+     - 80.5
+     - 135.0
+     - 115.9
+   * - Sense delay, 50 mV split (ps)
+     - extracted, P2
+     - 96.2
+     - 150.9
+     - 80.6
+     - 136.1
+     - 115.7
+   * - Model against transistors (%), specification limit 15
+     - P2
+     - 0.78
+     - 0.27
+     - 0.04
+     - 0.81
+     - 0.18
+   * - Preamplified split at SAE (mV)
+     - model, P2
+     - 116.5
+     - 137.5
+     - 102.8
+     - 123.0
+     - 125.9
+   * - SAE to DOUT (ps)
+     - model, P2
+     - 256
+     - 437
+     - 187
+     - 339
+     - 326
+   * - SAE to DOUT, sense bench (ps)
+     - extracted, CI
+     - 244
+     - 396
+     - 181
+     - 318
+     - 308
+   * - Read access, word line to DOUT (ns)
+     - model, P2
+     - 1.244
+     - 1.423
+     - 1.175
+     - 1.323
+     - 1.308
+   * - Read access, column bench (ns)
+     - extracted, CI
+     - 1.24
+     - 1.41
+     - 1.18
+     - 1.33
+     - 1.31
+
+The model's read access holds the word line for one 1 ns cycle and raises SAE when it falls, as the sequencer does.
+
+Read errors against bitline split
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run R6 reads the model 5000 times at each split with the tt parameters of model/typical. Each read is a column of its own, whose input-referred offset is drawn from a normal distribution with the offset sigma of run P4 at tt (5.58 mV, extracted). The word line closes once the split is reached, which the model's 1 ps step rounds up to a multiple of 1.58 mV, and SAE rises 1 ns later. Every error is an offset larger than the split and of the other sign, and the counts follow the Gaussian expectation, reads times Q(split / sigma). No read decided later than 1 ns after SAE.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 15 15 15 15
+
+   * - Split at SAE (mV)
+     - Reads
+     - Errors
+     - Error rate
+     - Gaussian expectation
+     - Slowest decision (ps)
+   * - 1.58
+     - 5000
+     - 1926
+     - 0.385
+     - 1943
+     - 245
+   * - 3.16
+     - 10000
+     - 2825
+     - 0.283
+     - 2858
+     - 247
+   * - 4.73
+     - 5000
+     - 1015
+     - 0.203
+     - 990
+     - 243
+   * - 6.31
+     - 10000
+     - 1265
+     - 0.127
+     - 1289
+     - 244
+   * - 9.47
+     - 5000
+     - 230
+     - 0.046
+     - 224
+     - 242
+   * - 11.05
+     - 5000
+     - 112
+     - 0.022
+     - 119
+     - 227
+   * - 12.62
+     - 5000
+     - 65
+     - 0.013
+     - 59
+     - 233
+   * - 15.78
+     - 5000
+     - 9
+     - 0.0018
+     - 11.7
+     - 208
+   * - 20.52
+     - 5000
+     - 1
+     - 0.0002
+     - 0.6
+     - 181
+   * - 25.25
+     - 5000
+     - 0
+     - 0
+     - 0.0
+     - 122
+   * - 31.56
+     - 5000
+     - 0
+     - 0
+     - 0.0
+     - 116
+
+The set splits of 2 and 3 mV, and of 5 and 6 mV, end on the same step and are merged above. The record holds no noise, since the model has none, so it shows the offset alone. In a read of the column the word line stays up for its whole 1 ns cycle, and the low bitline falls at 1.58 mV/ps at tt (IREAD over CBL), so it is fully discharged, far beyond the last row.
+
+Sequencer
+---------
+
+The sequencer is checked in Icarus, which no process corner moves. The logic and reset testbenches drive the model with the tt parameters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 10 20
+
+   * - Figure
+     - Testbench
+     - Limit
+     - Result, run
+   * - Failed checks (logic.failures)
+     - tb/logic_tb.sv, 2000 cycles of random requests with 17 resets, aimed in turn at each cycle of a read and of a write and at an idle cycle. DOUT of every read of a known word is compared with a reference memory at the edge that ends cycle 2, and the control interlocks are checked after every edge.
+     - 0, specification
+     - 0, P7
+   * - Output bits unknown after reset (logic.reset_unknowns)
+     - tb/reset_tb.sv, every input unknown or floating, reset asserted with the clock unknown, then a write and a read of one word, 44 checks of every output
+     - 0, specification
+     - 0, P7
+   * - Controls unlike the operation table (control.table_failures)
+     - tb/sequencer_tb.sv, the sequencer alone over 2000 random cycles
+     - 0
+     - 0, P7
+   * - Writes of the wrong data (control.din_failures)
+     - tb/sequencer_tb.sv, DIN changed right after the accepting edge
+     - 0
+     - 0, P7
+
+In P7 the logic testbench checked 290 of 301 reads against the reference memory. The others were cut by a reset or by the end of the run. DOUT moved at most 244.3 ps after the edge that raised SAE (model, tt).
+
+The sequencer also goes through the kit's stock OpenROAD flow by flow/run.sh at 1 GHz. The routed design is then timed at the slow and at the fast Liberty corner, each with its own library alone, the 5 % derate of flow/sequencer.sdc and an extraction whose RC is scaled by 1.11 at the slow corner and 0.89 at the fast one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Figure
+     - Limit
+     - Result, run P8
+   * - Routing, DRC and antenna markers (flow.violations)
+     - 0, specification
+     - 0
+   * - Worse of setup and hold slack, slow corner (ns)
+     - 0 or more, specification
+     - 0.033 (setup 0.033, hold 0.172)
+   * - Worse of setup and hold slack, fast corner (ns)
+     - 0 or more, specification
+     - 0.112 (setup 0.315, hold 0.112)
+   * - Cells, area
+     -
+     - 159 cells, 3297 um2
+
+The kit's DRC deck also reports 15 global density markers, which are printed apart and not counted, because density is met by the fill of the whole chip.
+
+Not met
+-------
+
+These rows and budgets are open and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 14 30
+
+   * - Item
+     - Figure
+     - Limit
+     - Cause
+   * - Kickback, stretch row
+     - 57.2 mV at ff_hot, 39.2 mV at ss_cold (extracted, CI)
+     - 5 mV, specification, stretch
+     - The latch input devices pull both preamplifier outputs down when SAE rises, and the pair's gate-drain capacitance carries that onto the floating bitlines. The preamplifier outputs carry no charge cancellation yet.
+   * - Offset sigma, stretch row
+     - 5.58 mV at tt and 6.03 mV at ff_hot (extracted, CI), 5.15 to 5.48 mV at the other corners (extracted, R2)
+     - 5 mV, specification, stretch
+     - The sense latch alone is above its own budget (below), and its offset reaches the input divided only by the preamplifier gain of 2.1 to 3.1.
+   * - Output latch
+     - 244 / 396 / 181 / 318 / 308 ps from SAE to DOUT at tt / ss_cold / ff_hot / sf_cold / fs_hot (extracted, CI)
+     - 100 ps, budget
+     - Its input inverters switch only once a sense latch output has fallen well below half supply, which keeps the inputs independent of the stored state. Read access stays far inside its limit.
+   * - Sense latch offset
+     - 9.85 mV sigma at tt (schematic, 30 samples of the latch alone with four-finger instances, not run again since the schematic writes one instance per finger)
+     - 7 mV, budget
+     - Mismatch of the cross-coupled devices reaches the input divided only by the small integration gain. The whole path meets the offset row.
+   * - Tail current
+     - 21.3 to 25.2 uA (schematic, CI)
+     - 20 uA, budget
+     - The bias diode's drain sits lower than the tail's, and the long-channel tail current still rises about 3.5 % per 100 mV. Sense energy absorbs it.
+
+Runs
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 62 30
+
+   * - Run
+     - Command
+     - View
+   * - CI
+     - ``.ci/run`` on a fresh clone: ``signoff run`` on signoff/column.toml and signoff/sense_core.toml
+     - extracted core where a bench holds it, other blocks schematic
+   * - R1
+     - ``signoff sim signoff/column.toml column sense --schematic``
+     - schematic
+   * - R2
+     - ``make offset-corners``: the offset bench's 30 samples at ss_cold, sf_cold and fs_hot
+     - extracted
+   * - R3
+     - ``signoff sim signoff/column.toml offset --schematic --samples 30`` at tt and ff_hot
+     - schematic
+   * - R4
+     - ``signoff sim signoff/column.toml offset --samples 0`` at every corner
+     - extracted, no mismatch
+   * - P1
+     - ``signoff sim signoff/column.toml sense --corner tt,ss_cold,ff_hot --at split=0.02,0.03,0.05,0.1,0.2 -j 3 --out build/plots/sense``
+     - extracted
+   * - P2
+     - ``signoff sim signoff/column.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 3 --out build/plots/model``
+     - model fitted to the extracted core, and the extracted core
+   * - P3
+     - ``python3 doc/plots.py build/plots``, which runs tb/model_sense_tb.sv at each split of P1 with the parameters of P2 and draws the three curves of this datasheet
+     - model
+   * - P4
+     - ``signoff sim signoff/column.toml offset --samples 30 --corner tt,ff_hot -j 3 --out build/plots/offset``
+     - extracted
+   * - P5
+     - ``signoff sim signoff/column.toml preamp --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --at droop=0,0.05,0.1,0.15,0.2,0.25,0.3 -j 3 --out build/plots/preamp``
+     - schematic
+   * - P6
+     - ``signoff sim signoff/column.toml cell latch --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 3 --out build/plots/blocks``
+     - schematic
+   * - P7
+     - ``signoff sim signoff/column.toml logic control --out build/plots/logic``
+     - model, tt parameters
+   * - P8
+     - ``signoff sim signoff/column.toml flow --out build/plots/flow``
+     - sequencer layout
+   * - R6
+     - ``make model-record OFFSET_VALUES=build/plots/offset/spec/values.csv JOBS=4``: 5000 reads a split, 13 splits, about 13 minutes on 4 cores
+     - model

@@ -1,0 +1,51 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+
+import model_record  # noqa: E402
+
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def write(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(HEADER + text)
+    return str(path)
+
+
+def test_sigma_known_answer_either_order(tmp_path):
+    rows = ['offset_sigma,"tt, sigma of 30 samples",5.58,mV,schematic\n',
+            'offset_sigma,"ff_hot, sigma of 30 samples",6.03,mV,schematic\n']
+    assert model_record.offset_sigma(write(tmp_path, "".join(rows))) == pytest.approx(5.58)
+    assert model_record.offset_sigma(write(tmp_path, "".join(rows[::-1]))) == pytest.approx(5.58)
+    assert model_record.offset_sigma(write(tmp_path, "".join(rows)), "ff_hot") == pytest.approx(6.03)
+
+
+def test_sigma_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(ValueError):
+        model_record.offset_sigma(write(tmp_path, 'offset_shift,tt sample 1,0.1,mV,schematic\n'))
+    with pytest.raises(ValueError):
+        model_record.offset_sigma(write(tmp_path, 'offset_sigma,"tt, sigma of 30 samples",abc,mV,schematic\n'))
+    with pytest.raises(ValueError):
+        model_record.offset_sigma(write(tmp_path, 'offset_sigma,"tt, sigma of 30 samples",-1,mV,schematic\n'))
+    with pytest.raises(OSError):
+        model_record.offset_sigma(str(tmp_path / "absent.csv"))
+
+
+def test_expected_errors_known_answer():
+    # one sigma of split leaves 15.87 % of the reads to the offset
+    assert model_record.expected_errors(5.0, 5.0, 1000) == pytest.approx(158.655, rel=1e-4)
+    assert model_record.expected_errors(10.0, 5.0, 1000) == pytest.approx(22.750, rel=1e-3)
+    assert model_record.expected_errors(0.0, 5.0, 1000) == pytest.approx(500.0)
+
+
+def test_figures_missing_or_garbled_fails():
+    log = "achieved_mv = 6.3\nreads = 200\nerrors = 18\nlate = 0\nslowest_ps = 223.6\n"
+    assert model_record.figures(log)["errors"] == 18
+    with pytest.raises(ValueError):
+        model_record.figures(log.replace("late = 0\n", ""))
+    with pytest.raises(ValueError):
+        model_record.figures(log.replace("errors = 18", "errors = x"))

@@ -2,6 +2,8 @@
 
 vitsense-column is one read column of an L1 SRAM on IHP SG13G2, designed at transistor level with sg13_lv devices for a 1.08 to 1.32 V supply and -20 to 105 C. It contains 16 six-transistor cells on one bitline pair, a precharge and equalizer, a write driver, and a sense path in which an NMOS preamplifier drives a StrongARM sense latch and a NOR set-reset output latch behind two input inverters. A synthesisable SystemVerilog sequencer, clocked from outside, orders precharge, word line, write and sense.
 
+A timed real-number SystemVerilog model of the column (model/column.sv) stands beside the transistors. Its parameters are fitted at each corner to block simulations of the cells and of the extracted core, and its sense delay is held within 15 % of the extracted transistors'. The reference manual of the IP is doc/datasheet.rst.
+
 The preamplifier is what sets the column apart from a latch-only sense path. Its NMOS pair runs in weak inversion on a long-channel current-source tail mirrored from a 10 uA reference, and its PMOS loads are held in triode with their gates at VSS. The loads drop about 0.1 V, so the pair stays saturated with both inputs at VDD, and the tail's high output resistance keeps the output common mode, the gain and the offset nearly constant while the bitlines droop. The latch therefore decides at a fixed common mode on an amplified split.
 
 ## Block diagram
@@ -45,6 +47,11 @@ Each figure names its view and its run. "Extracted" means the sense core drawn b
 | Offset sigma, stretch (mV) | 5 | extracted, CI and R2 | 5.58, unmet | 5.15, unmet | 6.03, unmet | 5.48, unmet | 5.35, unmet |
 | Kickback on a floating bitline, stretch (mV) | 5 | extracted, CI | 50.1, unmet | 39.2, unmet | 57.2, unmet | 40.5, unmet | 44.2, unmet |
 | Kickback, stretch (mV) | 5 | schematic, R1 | 74.2, unmet | 57.7, unmet | 89.4, unmet | 58.5, unmet | 68.4, unmet |
+| Model sense delay against the extracted transistors, 50 mV split (%) | 15 | model and extracted, CI | 0.78 | 0.27 | 0.04 | 0.81 | 0.18 |
+| Failed checks of the sequencer bench around the model | 0 | Icarus, CI | 0 | | | | |
+| Sequencer outputs unknown after reset (bits) | 0 | Icarus, CI | 0 | | | | |
+| Routing and DRC markers after the stock OpenROAD flow | 0 | sequencer layout, CI | 0 | | | | |
+| Worse of setup and hold slack, slow / fast Liberty corner, 5 % derate (ns) | 0 or more | sequencer layout, CI | 0.033 / 0.112 | | | | |
 
 The offset rows run their 30 fixed-seed samples at tt and ff_hot in CI. The other three corners come from `make offset-corners` (R2). The first cut, schematic, gave 5.35 mV sigma and 0.82 mV worst shift at fs_hot and 5.41 mV and 0.94 mV at sf_cold; at ff_hot it missed the shift row with 4.98 mV, a fault of the offset bench (doc/failures.rst). Without mismatch the extracted core has a systematic offset of -0.64 mV at tt, -0.37 mV at ss_cold, -1.07 mV at ff_hot, -0.49 mV at sf_cold and -0.45 mV at fs_hot (R4).
 
@@ -59,6 +66,8 @@ The offset rows run their 30 fixed-seed samples at tt and ff_hot in CI. The othe
 | Pair drain-source voltage, inputs at VDD (kT/q) | 5 or more | schematic, CI | 12.1 | 17.3 | 6.6 | 16.6 | 5.5 |
 | N+ areas outside NWell beyond 20 um of a substrate tie (LU.b) | 0 | drawn core, CI | 0 | | | | |
 | Spaces beside wide metal below the wide-metal rules | 0 | drawn core, CI | 0 | | | | |
+| Cell read current that the model uses (uA) | 20 or more | cells schematic, core extracted, CI | 52.3 | 29.7 | 71.2 | 34.0 | 40.9 |
+| Preamplifier gain that the model uses (V/V) | 2 or more | extracted, CI | 2.53 | 3.08 | 2.11 | 2.76 | 2.70 |
 | Bitline below VDD before each read, column bench (mV) | | extracted, CI | 6.3 | 7.7 | 3.3 | 5.9 | 7.0 |
 | Output latch, SAE to DOUT, sense bench (ps) | | extracted, CI | 244 | 396 | 181 | 318 | 308 |
 
@@ -95,6 +104,7 @@ The thinnest figure is the pair's drain-source voltage at ff, 1.08 V, 105 C, 5.3
 | R3 | `signoff sim signoff/column.toml offset --schematic --samples 30` at tt and ff_hot | schematic |
 | R4 | `signoff sim signoff/column.toml offset --samples 0` at every corner | extracted, no mismatch |
 | R5 | `make crossings` | sense bench extracted, other benches schematic |
+| R6 | `make model-record OFFSET_VALUES=build/plots/offset/spec/values.csv`, the offset sigma at tt of a repeat of the CI offset run (5.58 mV, the same as CI), 5000 reads a split | model |
 
 ## Drawn core
 
@@ -106,13 +116,45 @@ From the bottom: the tail switches and the bias switch; the tail and bias-diode 
 
 signoff/sense_core.toml checks it: zero DRC errors in the kit's deck, an LVS match against cells/sense_core.sp with its children, and the sense row on the extracted core at every corner. The project's own script layout/rules.py measures the LU.b substrate-tie distance and the wide-metal spacing rules on the same GDS (bench rules in signoff/column.toml).
 
+## Model
+
+model/column.sv models the column with real-valued bitlines and follows the circuit's equations. A selected cell discharges the bitline on its 0 side at the read current into the bitline capacitance, and precharge returns both bitlines to VDD. The preamplifier's split moves toward I_tail R tanh(dV / (2 n kT/q)) with its time constant while PAE is high, plus an input-referred offset that a testbench may set. The sense latch decides t0 + tau ln(V_thr / dV) after SAE rises, with V_thr at half supply and dV the preamplified split at that moment, and DOUT follows the decision after the output latch's delay. A write stores DIN once the word line and WE have overlapped for the write time.
+
+The model bench (benches/model.py) measures the parameters at each corner and writes them to column_params.svh in its run folder.
+
+| Parameter | Deck | View |
+|---|---|---|
+| IREAD, CBL, TWRITE | benches/model/cell.sp: a read of cell 0 beside a probe cell on the same word line, then a write | cells, precharge and write driver schematic, sense core extracted on the bitlines |
+| ITAIL, GAIN, RLOAD, TAU_PREAMP | benches/model/preamp.sp: the core's supply current, the differential gain at 1 kHz and its bandwidth, and the split with BLB 400 mV down | extracted core with its latch in reset |
+| T0, TAU_LATCH, TOUT | benches/model/latch.sp: four decisions at bitline splits of 25 and 100 mV, whose preamplified splits bracket that of 50 mV | extracted core, output latch schematic |
+
+The bench then runs tb/model_sense_tb.sv in Icarus at the 50 mV split and the sense deck on the transistors in the same command, and prints error_pct. No parameter comes from the sense deck. The bench fails if the two latch inputs do not bracket the model's preamplified 50 mV split.
+
+| Figure (CI) | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| Model sense delay (ps) | 95.5 | 150.5 | 80.5 | 135.0 | 115.9 |
+| Extracted transistors (ps) | 96.2 | 150.9 | 80.6 | 136.1 | 115.7 |
+| Model read access, word line to DOUT (ns) | 1.244 | 1.423 | 1.175 | 1.323 | 1.308 |
+| Bitline capacitance (fF) | 33.1 | 34.0 | 33.1 | 33.8 | 33.4 |
+| Preamplifier time constant (ps) | 261 | 297 | 245 | 269 | 331 |
+| t0 / tau (ps) | 72.3 / 14.2 | 120.1 / 22.2 | 57.9 / 12.2 | 100.5 / 23.3 | 94.9 / 14.4 |
+
+The sequencer's bench uses the typical set in model/typical, written by `make model-params`.
+
+Run R6 reads the model 5000 times at each of 13 bitline splits, each read with an input offset drawn from the offset sigma at tt. The error count follows the Gaussian expectation at every split, from 1926 errors at 1.58 mV to one at 20.5 mV and none above. The datasheet holds the table.
+
+## Sequencer flow
+
+flow/run.sh takes the sequencer through the kit's stock OpenROAD flow at 1 GHz with the slow and fast Liberty corners (CORNERS = slow fast) and clock tree leaves of at most 8, and then times the routed design at each corner with only that corner's library loaded, the 5 % derate of flow/sequencer.sdc and an extraction whose RC is scaled by 1.11 at the slow corner and 0.89 at the fast one. The inputs are taken to come from the user's flip-flops 0.30 ns after the clock at most. Routing markers, the kit's DRC deck and antenna checks give the violations figure. The deck's 15 global density markers (Activ, GatPoly, Metal1 to Metal5, TopMetal) are printed as density_markers and not counted, because density is met by the fill of the whole chip and cannot be met by a block of 159 cells.
+
 ## Planted faults
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | tests/faults/tail_minimum_length.patch | the four preamplifier tail units typed at 0.13 um instead of 1 um, in the schematic and the layout script; the GDS is rebuilt | row preamp_gain fails (gain about 0.6) |
 | tests/faults/dropped_tail_via.patch | the vias between the tail switch columns and the tail strap left out of the layout script; the GDS is rebuilt | LVS of signoff/sense_core.toml fails |
-| tests/faults/din_every_clock.patch | the sequencer registers DIN on every clock | row din_capture fails |
+| tests/faults/load_minimum_length.patch | the two triode loads of the preamplifier typed at 0.13 um instead of 1 um, in the schematic and the layout script; the GDS is rebuilt | row model_preamp_gain fails (the model's gain falls from 2.53 to 0.42 at tt and from 2.11 to 0.29 at ff_hot; at ss_cold, sf_cold and fs_hot the latch fit itself fails, because the latch's own offset outweighs the preamplified 25 mV split) |
+| tests/faults/din_every_clock.patch | the sequencer loads DIN_Q at every edge instead of with the request | row din_capture fails |
 
 ## Use
 
@@ -125,10 +167,14 @@ signoff/sense_core.toml checks it: zero DRC errors in the kit's deck, an LVS mat
 | `make offset-corners` | the offset bench's 30 samples at ss_cold, sf_cold and fs_hot, on the extracted core, outside CI (`JOBS=8` by default) |
 | `make crossings` | the cell, preamp, latch and sense benches at ss 1.08 V 105 C, ff 1.08 V 105 C and ff 1.32 V -20 C, outside CI |
 | `make core-png` | draws doc/sense_core.png from the GDS |
+| `make model-params` | runs the model bench at tt and copies its parameters to model/typical, which the sequencer bench uses |
+| `make model-record` | read errors of the model against bitline split over many reads, each with an offset drawn from the measured sigma, outside CI (`OFFSET_VALUES` names the values.csv of a run that holds offset_sigma at tt) |
+| `make flow` | the sequencer through the kit's stock OpenROAD flow into build/flow |
+| `make plots` | the runs behind the datasheet's curves into build/plots, then doc/plots.py draws doc/sense_delay_split.png, doc/offset_histogram.png and doc/preamp_gain_cm.png |
 
 CI (`.ci/run`) installs what it needs, builds the sequencer and the drawn core from source, runs `signoff run` on each configuration in signoff/, prints signoff/pending and runs `make check`. It takes about 7.5 minutes on 8 cores (CI run of this revision), most of it the 60 offset runs on the extracted core.
 
-The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45 with OSDI and the d_cosim Icarus interface, Icarus Verilog, KLayout with its Python module, Python 3 with pytest, and the IHP SG13G2 kit under `PDK_ROOT`. `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure stands in signoff/pending.
+The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45 with OSDI and the d_cosim Icarus interface, Icarus Verilog, KLayout with its Python module, OpenROAD and Yosys with the stock OpenROAD flow scripts under `FLOW_HOME`, Python 3 with pytest, and the IHP SG13G2 kit under `PDK_ROOT`. `make plots` also needs matplotlib. `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure stands in signoff/pending.
 
 ## Ports
 
@@ -148,10 +194,11 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 
 ## Operation
 
-An operation takes three clock cycles, and every control comes straight from a flip-flop. The sequencer registers REQ, WRITE, ADDR (decoded to one-hot) and DIN at the edge that takes a request, and holds DIN until the next request is taken.
+An operation takes three clock cycles, and every control comes straight from a flip-flop. The sequencer registers REQ, WRITE, DIN and ADDR (predecoded into two one-hot groups of four) at every edge and acts on them one cycle later. A request is taken at an edge that starts cycle 2 or an idle cycle, and its cycle 0 starts at the next edge. The DIN sent to the column holds the value presented with the request from its cycle 0 until the cycle 0 of the next operation. In the table, edges are counted from the one that takes the request.
 
 | Control | Cycle 0 | Cycle 1 | Cycle 2, read | Cycle 2, write |
 |---|---|---|---|---|
+| Starts at edge | 1 | 2 | 3 | 3 |
 | PRE_B | 0 | 1 | 1 | 0 |
 | WL[ADDR] | 0 | 1 | 0 | 0 |
 | WE | 0 | 1 for a write | 0 | 0 |
@@ -159,6 +206,10 @@ An operation takes three clock cycles, and every control comes straight from a f
 | SAE | 0 | 0 | 1 | 0 |
 
 PAE stays high from one read into the next and falls only at a cycle 0 that starts a write or an idle cycle, so the tail is never switched on while the bitlines float. Reset holds PRE_B and RST_B low and every other control low.
+
+RST_N clears the sequencer at once and is released through two flip-flops, so requests at the first two edges after RST_N rises are ignored. RST_B rises at the third edge, which is the first that can take a request. A write cut by reset leaves its word unknown.
+
+DOUT settles up to 0.93 ns after the edge that starts cycle 2 at the slow corner (SAE from the sequencer 0.42 ns after the edge in the flow bench, the control buffer, and 0.40 ns from SAE to DOUT at ss_cold), so the user captures it at the edge after the one that ends cycle 2. It holds until the next read decides. DIN must be 0 or 1 whenever REQ is high, because it is registered with reads too.
 
 The preamplifier is open loop and the bias is a mirror fed from outside, so no stability or start-up row applies.
 
@@ -173,9 +224,12 @@ The preamplifier is open loop and the bias is a mirror fed from outside, so no s
 | cell | iread_ua, write_ok, hold_ok, precharge_mv, write_pull_ps and more | bitcells, precharge and write driver on one bitline pair |
 | latch | latch_ps_50mv, latch_ps_100mv, latch_ps_200mv, dout_ps, errors | sense latch and output latch behind 10 kOhm sources |
 | control | table_failures, din_failures | the sequencer alone in Icarus over 2000 random cycles |
+| model | error_pct, delay_ps, transistor_delay_ps and the model's parameters | benches/model.py: the bitline, preamplifier and latch decks of benches/model/ at the corner, the model in Icarus at the 50 mV split, and the sense deck on the transistors |
+| logic | failures, reset_unknowns and counts | the sequencer driving the model in Icarus at 1 GHz (tb/logic_tb.sv), and the reset test (tb/reset_tb.sv) |
+| flow | violations, slow_slack_ns, fast_slack_ns and more | flow/run.sh: the kit's stock OpenROAD flow, then each Liberty corner alone with the 5 % derate |
 | rules | lub_violations, wide_metal_violations | layout/rules.py on build/gds/sense_core.gds, once |
 
-The column and sense figures are computed from the waveforms by benches/column_measure.py and benches/sense_measure.py, the offset search is benches/offset_search.ctl, and the rule counts come from layout/rules.py. Their tests are in tests/; the rule tests write small layouts with one known violation each into a temporary folder (tests/cases/rule_layouts.py). The measures written inside the cell, latch and preamp decks have no tests of their own yet.
+The column and sense figures are computed from the waveforms by benches/column_measure.py and benches/sense_measure.py, the offset search is benches/offset_search.ctl, the model's fit and measures are in benches/model.py and benches/model_record.py, the flow's figures come from flow/flow_report.py, and the rule counts come from layout/rules.py. Their tests are in tests/; the rule tests write small layouts with one known violation each into a temporary folder (tests/cases/rule_layouts.py). The measures written inside the cell, latch and preamp decks have no tests of their own yet.
 
 ## Files
 
@@ -183,9 +237,11 @@ The column and sense figures are computed from the waveforms by benches/column_m
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and the sense_core and column levels |
 | rtl/sequencer.sv | the sequencer |
-| tb/ | the column bench's pattern and cosimulation top, and the sequencer bench |
+| model/ | the real-number model of the column and its typical parameters |
+| flow/ | the flow script, configuration and constraints of the sequencer |
+| tb/ | the column bench's pattern and cosimulation top, the sequencer benches, and the model's testbenches |
 | layout/ | the layout script of the sense core, its picture script, and the project's rule script |
 | benches/ | ngspice decks and their measurement scripts |
 | signoff/ | the sign-off configurations of the column (kind models) and the drawn core (kind analog), the copies of the locked limits, and the pending list |
 | tests/ | tests of the measurement and rule code, test cases and planted faults |
-| doc/ | the design review, the design failures and the picture of the drawn core |
+| doc/ | the datasheet, the design review, the design failures, the plot script and the pictures |
