@@ -324,7 +324,7 @@ Electrical characteristics
      - 5.9
      - 7.0
 
-Sense delay falls slowly with the bitline split, because the preamplifier saturates and the latch has a fixed integration time. The model follows the extracted core within 4.4 % from 20 to 200 mV (tt, 200 mV) and within 0.8 % at the 50 mV design point.
+Sense delay falls slowly with the bitline split, because the preamplifier saturates and the latch has a fixed integration time. The model follows the extracted core within 4.6 % from 20 to 200 mV (tt, 200 mV) and within 1.1 % at the 50 mV design point.
 
 .. figure:: sense_delay_split.png
    :alt: sense delay against bitline split
@@ -648,7 +648,7 @@ The model bench (benches/model.py) measures every parameter at the corner from b
    :header-rows: 1
    :widths: 34 16 10 10 10 10 10
 
-   * - Parameter (run P2)
+   * - Parameter (CI)
      - View
      - tt
      - ss_cold
@@ -757,40 +757,40 @@ The model testbench (tb/model_sense_tb.sv) lets a word line discharge the bitlin
      - sf_cold
      - fs_hot
    * - Sense delay, 50 mV split (ps)
-     - model, P2
-     - 95.5
-     - 150.5
-     - 80.5
-     - 135.0
-     - 115.9
+     - model, CI
+     - 95.2
+     - 149.8
+     - 80.3
+     - 134.5
+     - 115.3
    * - Sense delay, 50 mV split (ps)
-     - extracted, P2
+     - extracted, CI
      - 96.2
      - 150.9
      - 80.6
      - 136.1
      - 115.7
    * - Model against transistors (%), specification limit 15
-     - P2
-     - 0.78
-     - 0.27
-     - 0.04
-     - 0.81
-     - 0.18
+     - CI
+     - 1.08
+     - 0.73
+     - 0.28
+     - 1.19
+     - 0.40
    * - Preamplified split at SAE (mV)
-     - model, P2
-     - 116.5
-     - 137.5
-     - 102.8
-     - 123.0
-     - 125.9
+     - model, CI
+     - 118.8
+     - 141.8
+     - 104.4
+     - 125.7
+     - 131.6
    * - SAE to DOUT (ps)
-     - model, P2
+     - model, CI
      - 256
      - 437
      - 187
-     - 339
-     - 326
+     - 338
+     - 325
    * - SAE to DOUT, sense bench (ps)
      - extracted, CI
      - 244
@@ -799,7 +799,7 @@ The model testbench (tb/model_sense_tb.sv) lets a word line discharge the bitlin
      - 318
      - 308
    * - Read access, word line to DOUT (ns)
-     - model, P2
+     - model, CI
      - 1.244
      - 1.423
      - 1.175
@@ -915,21 +915,21 @@ The sequencer is checked in Icarus, which no process corner moves. The logic and
    * - Failed checks (logic.failures)
      - tb/logic_tb.sv, 2000 cycles of random requests with 17 resets, aimed in turn at each cycle of a read and of a write and at an idle cycle. DOUT of every read of a known word is compared with a reference memory at the edge that ends cycle 2, and the control interlocks are checked after every edge.
      - 0, specification
-     - 0, P7
+     - 0, CI
    * - Output bits unknown after reset (logic.reset_unknowns)
      - tb/reset_tb.sv, every input unknown or floating, reset asserted with the clock unknown, then a write and a read of one word, 44 checks of every output
      - 0, specification
-     - 0, P7
+     - 0, CI
    * - Controls unlike the operation table (control.table_failures)
      - tb/sequencer_tb.sv, the sequencer alone over 2000 random cycles
      - 0
-     - 0, P7
+     - 0, CI
    * - Writes of the wrong data (control.din_failures)
      - tb/sequencer_tb.sv, DIN changed right after the accepting edge
      - 0
-     - 0, P7
+     - 0, CI
 
-In P7 the logic testbench checked 290 of 301 reads against the reference memory. The others were cut by a reset or by the end of the run. DOUT moved at most 244.3 ps after the edge that raised SAE (model, tt).
+In the CI run the logic testbench checked 290 of 301 reads against the reference memory. The others were cut by a reset or by the end of the run. DOUT moved at most 244.3 ps after the edge that raised SAE (model, tt).
 
 The sequencer also goes through the kit's stock OpenROAD flow by flow/run.sh at 1 GHz. The routed design is then timed at the slow and at the fast Liberty corner, each with its own library alone, the 5 % derate of flow/sequencer.sdc and an extraction whose RC is scaled by 1.11 at the slow corner and 0.89 at the fast one.
 
@@ -939,19 +939,19 @@ The sequencer also goes through the kit's stock OpenROAD flow by flow/run.sh at 
 
    * - Figure
      - Limit
-     - Result, run P8
+     - Result, CI
    * - Routing, DRC and antenna markers (flow.violations)
      - 0, specification
      - 0
    * - Worse of setup and hold slack, slow corner (ns)
      - 0 or more, specification
-     - 0.033 (setup 0.033, hold 0.172)
+     - 0.017 (setup 0.017, hold 0.174)
    * - Worse of setup and hold slack, fast corner (ns)
      - 0 or more, specification
-     - 0.112 (setup 0.315, hold 0.112)
+     - 0.117 (setup 0.313, hold 0.117)
    * - Cells, area
      -
-     - 159 cells, 3297 um2
+     - 155 cells, 3400 um2
 
 The kit's DRC deck also reports 15 global density markers, which are printed apart and not counted, because density is met by the fill of the whole chip.
 
@@ -1032,12 +1032,6 @@ Runs
    * - P6
      - ``signoff sim signoff/column.toml cell latch --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 3 --out build/plots/blocks``
      - schematic
-   * - P7
-     - ``signoff sim signoff/column.toml logic control --out build/plots/logic``
-     - model, tt parameters
-   * - P8
-     - ``signoff sim signoff/column.toml flow --out build/plots/flow``
-     - sequencer layout
    * - R6
      - ``make model-record OFFSET_VALUES=build/plots/offset/spec/values.csv JOBS=4``: 5000 reads a split, 13 splits, about 13 minutes on 4 cores
      - model

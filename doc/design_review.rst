@@ -31,7 +31,7 @@ The plan of the column was reviewed before design by reviewers who had only the 
      - A 4-to-16 decode between flip-flops takes 0.41 to 0.43 ns at the slow Liberty corner with 5 % derate, against about 0.40 ns of room, and the stock flow repairs on the typical library.
      - high
      - The address is decoded into a one-hot register when a request is taken, so each word-line flip-flop sees one two-input gate. The flow script sets the slow and fast corners. The flow then showed the decode on the input path instead (see the sequencer review below), and every input is now registered first.
-     - Flow bench: 0.033 ns at the slow corner, 0.112 ns at the fast one (CI).
+     - Flow bench: 0.017 ns at the slow corner, 0.117 ns at the fast one (CI).
    * - R5
      - The latch law t = tau ln(V_thr / dV) ignores the StrongARM's fixed integration time. Fitted at 200 mV it is 35 to 47 % off at the 50 mV split, against 15 %.
      - high
@@ -139,11 +139,11 @@ Review of the work orders for the drawn core and the model
      - Sixty offset runs, made longer by the extracted core, a tighter tolerance and a longer decision window, could take most of the CI time.
      - medium
      - The tolerance is set in the offset deck only. Each search step stops as soon as the latch has decided, the lead-in before SAE is 0.4 ns, and the bracket is plus or minus 40 mV, about six sigma.
-     - One sample on the extracted core at ss_cold took about 40 s (`signoff sim`, timed before landing). The whole CI run takes about 7.5 minutes on 8 cores (README).
+     - One sample on the extracted core at ss_cold took about 40 s (`signoff sim`, timed before landing). The whole CI run takes about 9.5 minutes on 8 cores (README).
    * - W3
      - A planted slip in the core's schematic alone reaches only the schematic block bench, a slip in the layout script alone is no catch unless the GDS is rebuilt, and a slip that moves t0 or tau moves the model's delay by a few picoseconds.
      - medium
-     - The circuit fault tail_minimum_length patches cells/preamp.sp and the layout script together and rebuilds the GDS. The layout fault dropped_tail_via rebuilds the GDS. The model fault load_minimum_length shortens the preamplifier's loads in both and rebuilds the GDS, which moves the model's gain from 2.53 to 0.42 at tt, far beyond the margin of its row (2.11 against 2 at ff_hot).
+     - The circuit fault tail_minimum_length patches cells/preamp.sp and the layout script together and rebuilds the GDS. The layout fault dropped_tail_via rebuilds the GDS. The model fault load_half_length halves the length of the preamplifier's loads in both and rebuilds the GDS, which moves the model's gain from 2.11 to 1.19 at ff_hot, where its row has a margin of 0.11, and below 2 at every corner.
      - [[fault]] entries of signoff/column.toml and signoff/sense_core.toml.
    * - W4
      - A pending key carries no corner, so listing offset_shift while ff_hot failed would also stop the met typical corner from gating.

@@ -73,4 +73,4 @@ Through the stock OpenROAD flow at 1 GHz, the first sequencer met the fast Liber
 Model fault that did not reach its row
 --------------------------------------
 
-The first planted fault for the model typed the bitcell's access devices at 0.31 um instead of 0.13 um. The model's read current fell by only 23 to 31 % (52.3 to 38.1 uA at tt, 29.7 to 22.8 uA at ss_cold), which stayed above the 20 uA row. At 1.3 um the current would have fallen far enough, but the cell could no longer be written, so the model bench would have failed before it measured anything. The model's fault now shortens the preamplifier's triode loads in the schematic and the layout script, which moves the model's gain from 2.53 to 0.42 at tt against its row of 2.
+The first planted fault for the model typed the bitcell's access devices at 0.31 um instead of 0.13 um. The model's read current fell by only 23 to 31 % (52.3 to 38.1 uA at tt, 29.7 to 22.8 uA at ss_cold), which stayed above the 20 uA row. At 1.3 um the current would have fallen far enough, but the cell could no longer be written, so the model bench failed before it measured anything. A second try typed the preamplifier's triode loads at 0.13 um instead of 1 um. The preamplifier outputs then sat within 15 mV of VDD at ss_cold, the sense latch decided the same way at either sign of a 39 mV input, and the model bench stopped at three corners, which the sign-off does not count as a caught fault. The fault now types the loads at 0.5 um. The model's gain falls to 1.19 to 1.69 against its row of 2 at every corner, and the model still follows the transistors within 6.7 % (model bench on a patched copy).

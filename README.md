@@ -47,11 +47,11 @@ Each figure names its view and its run. "Extracted" means the sense core drawn b
 | Offset sigma, stretch (mV) | 5 | extracted, CI and R2 | 5.58, unmet | 5.15, unmet | 6.03, unmet | 5.48, unmet | 5.35, unmet |
 | Kickback on a floating bitline, stretch (mV) | 5 | extracted, CI | 50.1, unmet | 39.2, unmet | 57.2, unmet | 40.5, unmet | 44.2, unmet |
 | Kickback, stretch (mV) | 5 | schematic, R1 | 74.2, unmet | 57.7, unmet | 89.4, unmet | 58.5, unmet | 68.4, unmet |
-| Model sense delay against the extracted transistors, 50 mV split (%) | 15 | model and extracted, CI | 0.78 | 0.27 | 0.04 | 0.81 | 0.18 |
+| Model sense delay against the extracted transistors, 50 mV split (%) | 15 | model and extracted, CI | 1.08 | 0.73 | 0.28 | 1.19 | 0.40 |
 | Failed checks of the sequencer bench around the model | 0 | Icarus, CI | 0 | | | | |
 | Sequencer outputs unknown after reset (bits) | 0 | Icarus, CI | 0 | | | | |
 | Routing and DRC markers after the stock OpenROAD flow | 0 | sequencer layout, CI | 0 | | | | |
-| Worse of setup and hold slack, slow / fast Liberty corner, 5 % derate (ns) | 0 or more | sequencer layout, CI | 0.033 / 0.112 | | | | |
+| Worse of setup and hold slack, slow / fast Liberty corner, 5 % derate (ns) | 0 or more | sequencer layout, CI | 0.017 / 0.117 | | | | |
 
 The offset rows run their 30 fixed-seed samples at tt and ff_hot in CI. The other three corners come from `make offset-corners` (R2). The first cut, schematic, gave 5.35 mV sigma and 0.82 mV worst shift at fs_hot and 5.41 mV and 0.94 mV at sf_cold; at ff_hot it missed the shift row with 4.98 mV, a fault of the offset bench (doc/failures.rst). Without mismatch the extracted core has a systematic offset of -0.64 mV at tt, -0.37 mV at ss_cold, -1.07 mV at ff_hot, -0.49 mV at sf_cold and -0.45 mV at fs_hot (R4).
 
@@ -132,7 +132,7 @@ The bench then runs tb/model_sense_tb.sv in Icarus at the 50 mV split and the se
 
 | Figure (CI) | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Model sense delay (ps) | 95.5 | 150.5 | 80.5 | 135.0 | 115.9 |
+| Model sense delay (ps) | 95.2 | 149.8 | 80.3 | 134.5 | 115.3 |
 | Extracted transistors (ps) | 96.2 | 150.9 | 80.6 | 136.1 | 115.7 |
 | Model read access, word line to DOUT (ns) | 1.244 | 1.423 | 1.175 | 1.323 | 1.308 |
 | Bitline capacitance (fF) | 33.1 | 34.0 | 33.1 | 33.8 | 33.4 |
@@ -145,7 +145,7 @@ Run R6 reads the model 5000 times at each of 13 bitline splits, each read with a
 
 ## Sequencer flow
 
-flow/run.sh takes the sequencer through the kit's stock OpenROAD flow at 1 GHz with the slow and fast Liberty corners (CORNERS = slow fast) and clock tree leaves of at most 8, and then times the routed design at each corner with only that corner's library loaded, the 5 % derate of flow/sequencer.sdc and an extraction whose RC is scaled by 1.11 at the slow corner and 0.89 at the fast one. The inputs are taken to come from the user's flip-flops 0.30 ns after the clock at most. Routing markers, the kit's DRC deck and antenna checks give the violations figure. The deck's 15 global density markers (Activ, GatPoly, Metal1 to Metal5, TopMetal) are printed as density_markers and not counted, because density is met by the fill of the whole chip and cannot be met by a block of 159 cells.
+flow/run.sh takes the sequencer through the kit's stock OpenROAD flow at 1 GHz with the slow and fast Liberty corners (CORNERS = slow fast) and clock tree leaves of at most 8, and then times the routed design at each corner with only that corner's library loaded, the 5 % derate of flow/sequencer.sdc and an extraction whose RC is scaled by 1.11 at the slow corner and 0.89 at the fast one. The inputs are taken to come from the user's flip-flops 0.36 ns after the clock at most. The rising edge of RST_N is a false path, because the release reaches the registers only through the reset synchroniser. Routing markers, the kit's DRC deck and antenna checks give the violations figure. The deck's 15 global density markers (Activ, GatPoly, Metal1 to Metal5, TopMetal) are printed as density_markers and not counted, because density is met by the fill of the whole chip and cannot be met by a block of 155 cells.
 
 ## Planted faults
 
@@ -153,7 +153,7 @@ flow/run.sh takes the sequencer through the kit's stock OpenROAD flow at 1 GHz w
 |---|---|---|
 | tests/faults/tail_minimum_length.patch | the four preamplifier tail units typed at 0.13 um instead of 1 um, in the schematic and the layout script; the GDS is rebuilt | row preamp_gain fails (gain about 0.6) |
 | tests/faults/dropped_tail_via.patch | the vias between the tail switch columns and the tail strap left out of the layout script; the GDS is rebuilt | LVS of signoff/sense_core.toml fails |
-| tests/faults/load_minimum_length.patch | the two triode loads of the preamplifier typed at 0.13 um instead of 1 um, in the schematic and the layout script; the GDS is rebuilt | row model_preamp_gain fails (the model's gain falls from 2.53 to 0.42 at tt and from 2.11 to 0.29 at ff_hot; at ss_cold, sf_cold and fs_hot the latch fit itself fails, because the latch's own offset outweighs the preamplified 25 mV split) |
+| tests/faults/load_half_length.patch | the two triode loads of the preamplifier typed at 0.5 um instead of 1 um, in the schematic and the layout script; the GDS is rebuilt | row model_preamp_gain fails at every corner (the model's gain falls to 1.41 at tt, 1.69 at ss_cold, 1.19 at ff_hot, 1.51 at sf_cold and 1.54 at fs_hot, while the model still agrees with the transistors within 6.7 %) |
 | tests/faults/din_every_clock.patch | the sequencer loads DIN_Q at every edge instead of with the request | row din_capture fails |
 
 ## Use
@@ -172,7 +172,7 @@ flow/run.sh takes the sequencer through the kit's stock OpenROAD flow at 1 GHz w
 | `make flow` | the sequencer through the kit's stock OpenROAD flow into build/flow |
 | `make plots` | the runs behind the datasheet's curves into build/plots, then doc/plots.py draws doc/sense_delay_split.png, doc/offset_histogram.png and doc/preamp_gain_cm.png |
 
-CI (`.ci/run`) installs what it needs, builds the sequencer and the drawn core from source, runs `signoff run` on each configuration in signoff/, prints signoff/pending and runs `make check`. It takes about 7.5 minutes on 8 cores (CI run of this revision), most of it the 60 offset runs on the extracted core.
+CI (`.ci/run`) installs what it needs, builds the sequencer and the drawn core from source, runs `signoff run` on each configuration in signoff/, prints signoff/pending and runs `make check`. It takes about 9.5 minutes on 8 cores (CI run of this revision), most of it the 60 offset runs on the extracted core.
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45 with OSDI and the d_cosim Icarus interface, Icarus Verilog, KLayout with its Python module, OpenROAD and Yosys with the stock OpenROAD flow scripts under `FLOW_HOME`, Python 3 with pytest, and the IHP SG13G2 kit under `PDK_ROOT`. `make plots` also needs matplotlib. `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure stands in signoff/pending.
 
