@@ -95,10 +95,8 @@ while k < cycles
   let level = -1
   if splits[k] > 0
     meas tran tdecide trig v(sae) val=$&half rise=1 td=$&start targ v(outn) val=$&half fall=1 td=$&start
-    meas tran tfall when v(outn)=$&half fall=1 td=$&start
   else
     meas tran tdecide trig v(sae) val=$&half rise=1 td=$&start targ v(outp) val=$&half fall=1 td=$&start
-    meas tran tfall when v(outp)=$&half fall=1 td=$&start
   end
   if tdecide < 0 | tdecide > 1e-9
     let missing = missing + 1

@@ -172,7 +172,7 @@ flow/run.sh takes the sequencer through the kit's stock OpenROAD flow at 1 GHz w
 | `make flow` | the sequencer through the kit's stock OpenROAD flow into build/flow |
 | `make plots` | the runs behind the datasheet's curves into build/plots, then doc/plots.py draws doc/sense_delay_split.png, doc/offset_histogram.png and doc/preamp_gain_cm.png |
 
-CI (`.ci/run`) installs what it needs, builds the sequencer and the drawn core from source, runs `signoff run` on each configuration in signoff/, prints signoff/pending and runs `make check`. It takes about 9.5 minutes on 8 cores (CI run of this revision), most of it the 60 offset runs on the extracted core.
+CI (`.ci/run`) installs what it needs, builds the sequencer and the drawn core from source, runs `signoff run` on each configuration in signoff/, prints signoff/pending and runs `make check`. It takes about 9.5 minutes on 8 cores (CI run of this revision), most of it the 60 offset runs on the extracted core. On this revision both configurations end in SIGNOFF PASS, with the two stretch rows printed as unmet notes; they stand in signoff/pending with the unmet block budgets.
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45 with OSDI and the d_cosim Icarus interface, Icarus Verilog, KLayout with its Python module, OpenROAD and Yosys with the stock OpenROAD flow scripts under `FLOW_HOME`, Python 3 with pytest, and the IHP SG13G2 kit under `PDK_ROOT`. `make plots` also needs matplotlib. `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure stands in signoff/pending.
 
@@ -229,7 +229,7 @@ The preamplifier is open loop and the bias is a mirror fed from outside, so no s
 | flow | violations, slow_slack_ns, fast_slack_ns and more | flow/run.sh: the kit's stock OpenROAD flow, then each Liberty corner alone with the 5 % derate |
 | rules | lub_violations, wide_metal_violations | layout/rules.py on build/gds/sense_core.gds, once |
 
-The column and sense figures are computed from the waveforms by benches/column_measure.py and benches/sense_measure.py, the offset search is benches/offset_search.ctl, the model's fit and measures are in benches/model.py and benches/model_record.py, the flow's figures come from flow/flow_report.py, and the rule counts come from layout/rules.py. Their tests are in tests/; the rule tests write small layouts with one known violation each into a temporary folder (tests/cases/rule_layouts.py). The measures written inside the cell, latch and preamp decks have no tests of their own yet.
+The column and sense figures are computed from the waveforms by benches/column_measure.py and benches/sense_measure.py, the offset search is benches/offset_search.ctl, the model's fit and measures are in benches/model.py and benches/model_record.py, the flow's figures come from flow/flow_report.py, and the rule counts come from layout/rules.py. Their tests are in tests/; the rule tests write small layouts with one known violation each into a temporary folder (tests/cases/rule_layouts.py). The measures inside the cell, latch and preamp decks are tested by running each deck on stand-in subcircuits of ideal elements whose figures are known in closed form (tests/test_block_decks.py with tests/cases/preamp_known.sp, latch_known.sp and cell_known.sp). Not covered there: a nonzero error count of the latch deck (every stand-in that gives a wrong DOUT also breaks a timing measure, so the deck prints failed), the averaging of the read current (the stand-in's current is constant), and the sign of the preamplifier gain, which the deck prints as a magnitude.
 
 ## Files
 
