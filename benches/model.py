@@ -1,10 +1,7 @@
 #!/usr/bin/env python3
-"""Model bench: parameters from block simulations at one corner, the model in
-Icarus at the 50 mV split, and the extracted transistors at the same split.
-
-The bitline figures come from the cell schematics with the extracted core on the
-bitlines; the preamplifier, bias and latch figures come from the extracted core.
-The transistor sense delay is the sense bench's deck, run here once more, and
+"""The bitline parameters come from the cell schematics with the extracted core on
+the bitlines, and the preamplifier, bias and latch parameters from the extracted
+core. The transistor sense delay is the sense bench's deck run once more, and
 none of its figures feeds a parameter.
 """
 

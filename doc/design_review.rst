@@ -139,7 +139,7 @@ Review of the work orders for the drawn core and the model
      - Sixty offset runs, made longer by the extracted core, a tighter tolerance and a longer decision window, could take most of the CI time.
      - medium
      - The tolerance is set in the offset deck only. Each search step stops as soon as the latch has decided, the lead-in before SAE is 0.4 ns, and the bracket is plus or minus 40 mV, about six sigma.
-     - One sample on the extracted core at ss_cold took about 40 s (`signoff sim`, timed before landing). The whole CI run takes about 9.5 minutes on 8 cores (README).
+     - One sample on the extracted core at ss_cold took about 40 s (`signoff sim`, timed before landing). The whole CI run takes about 10 minutes on 8 cores (README).
    * - W3
      - A planted slip in the core's schematic alone reaches only the schematic block bench, a slip in the layout script alone is no catch unless the GDS is rebuilt, and a slip that moves t0 or tau moves the model's delay by a few picoseconds.
      - medium
