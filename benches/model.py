@@ -195,16 +195,11 @@ def latch_points(columns, polarities=LATCH_POLARITIES, labels=LATCH_SPLITS):
         if latch_in * polarity <= 0:
             raise ValueError(f"latch input {latch_in * 1e3:.2f} mV at {edge * 1e9:.3f} ns has the wrong sign")
         falls, holds = ("v(outn)", "v(outp)") if polarity > 0 else ("v(outp)", "v(outn)")
-        fall = [t for t in crossings(time, column(columns, falls), half, -1) if edge <= t < edge + DECISION_WINDOW]
-        wrong = [t for t in crossings(time, column(columns, holds), half, -1) if edge <= t < edge + DECISION_WINDOW]
-        if not fall:
-            raise ValueError(f"{falls} did not fall after sense enable at {edge * 1e9:.3f} ns")
-        if wrong and wrong[0] < fall[0]:
-            raise ValueError(f"wrong decision at {edge * 1e9:.3f} ns")
-        dout = [t for t in crossings(time, column(columns, "v(dout)"), half, polarity) if fall[0] <= t < edge + DECISION_WINDOW]
+        fall = sense_measure.decision(columns, falls, holds, edge, half, DECISION_WINDOW)
+        dout = [t for t in crossings(time, column(columns, "v(dout)"), half, polarity) if fall <= t < edge + DECISION_WINDOW]
         if not dout:
             raise ValueError(f"DOUT did not follow the decision at {edge * 1e9:.3f} ns")
-        points.append({"label": label, "latch_in": abs(latch_in), "delay": fall[0] - edge, "output": dout[0] - fall[0]})
+        points.append({"label": label, "latch_in": abs(latch_in), "delay": fall - edge, "output": dout[0] - fall})
     return points
 
 
@@ -255,24 +250,34 @@ def parameter_file(values, corner):
     return "\n".join(lines) + "\n"
 
 
-def run_model(root, folder, split):
-    program = os.path.join(folder, "model_sense_tb.vvp")
+def compile_model(root, parameters, program):
+    """The model's read testbench with the column_params.svh of the parameters folder."""
     compiled = subprocess.run(
-        ["iverilog", "-g2012", "-Wall", "-I", folder, "-o", program,
+        ["iverilog", "-g2012", "-Wall", "-I", parameters, "-o", program,
          os.path.join(root, "tb/model_sense_tb.sv"), os.path.join(root, "model/column.sv")],
         capture_output=True, text=True, timeout=TIMEOUT)
     if compiled.returncode != 0:
         raise RuntimeError(f"iverilog: {compiled.stderr.strip()}")
+
+
+def model_figures(log):
+    """The figures that the read testbench prints, which must have read every word right."""
+    figures = echoed(log, ("delay_ps", "dout_ps", "access_ns", "preamp_split_mv", "errors"))
+    if figures["errors"] != 0:
+        raise RuntimeError(f"the model read {figures['errors']:.0f} words wrong")
+    return figures
+
+
+def run_model(root, folder, split):
+    program = os.path.join(folder, "model_sense_tb.vvp")
+    compile_model(root, folder, program)
     result = subprocess.run(["vvp", "-n", program, f"+split={split}"], capture_output=True, text=True, timeout=TIMEOUT)
     log = result.stdout + result.stderr
     with open(os.path.join(folder, "model_sense_tb.log"), "w") as handle:
         handle.write(log)
     if result.returncode != 0:
         raise RuntimeError(f"vvp exited with {result.returncode}")
-    figures = echoed(log, ("delay_ps", "dout_ps", "access_ns", "preamp_split_mv", "errors"))
-    if figures["errors"] != 0:
-        raise RuntimeError(f"the model read {figures['errors']:.0f} words wrong")
-    return figures
+    return model_figures(log)
 
 
 def error_pct(model, transistors):

@@ -11,12 +11,12 @@ import concurrent.futures
 import csv
 import math
 import os
-import re
 import subprocess
 import sys
 
+from model import echoed
+
 SPLITS_MV = (1, 2, 3, 4, 5, 6, 8, 10, 12, 15, 20, 25, 30)
-FIGURE = re.compile(r"^([a-z_]+) = (\S+)$")
 
 
 def offset_sigma(path, corner="tt"):
@@ -37,18 +37,7 @@ def offset_sigma(path, corner="tt"):
 
 
 def figures(log, names=("achieved_mv", "reads", "errors", "late", "slowest_ps")):
-    found = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line.strip())
-        if match and match.group(1) in names:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise ValueError(f"unparsed {match.group(1)} value {match.group(2)!r}") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ValueError(f"missing figures: {', '.join(missing)}")
-    return found
+    return echoed(log, names)
 
 
 def expected_errors(split_mv, sigma_mv, reads):

@@ -17,6 +17,19 @@ SAE_EDGE = 50e-12
 DECISION_WINDOW = 1.3e-9
 
 
+def decision(columns, falls, holds, edge, level, window=DECISION_WINDOW):
+    """Time at which the output that must fall crosses level within the window after
+    sense enable; the other output crossing first is a wrong decision."""
+    time = column(columns, "time")
+    fall = [t for t in crossings(time, column(columns, falls), level, -1) if edge <= t < edge + window]
+    wrong = [t for t in crossings(time, column(columns, holds), level, -1) if edge <= t < edge + window]
+    if not fall:
+        raise ValueError(f"{falls} did not fall within {window * 1e9:.1f} ns of sense enable at {edge * 1e9:.3f} ns")
+    if wrong and wrong[0] < fall[0]:
+        raise ValueError(f"wrong decision at {edge * 1e9:.3f} ns: {holds} fell first")
+    return fall[0]
+
+
 def measure(columns):
     time = column(columns, "time")
     supply = max(column(columns, "v(vdd)"))
@@ -27,13 +40,7 @@ def measure(columns):
 
     delays, outputs, kicks, cm_errors = [], [], [], []
     for edge, (falls, holds, dout_bit) in zip(sense, (("v(outn)", "v(outp)", 1), ("v(outp)", "v(outn)", 0))):
-        window = [t for t in crossings(time, column(columns, falls), half, -1) if edge <= t < edge + DECISION_WINDOW]
-        wrong = [t for t in crossings(time, column(columns, holds), half, -1) if edge <= t < edge + DECISION_WINDOW]
-        if not window:
-            raise ValueError(f"{falls} did not fall within {DECISION_WINDOW * 1e9:.1f} ns of sense enable at {edge * 1e9:.3f} ns")
-        if wrong and wrong[0] < window[0]:
-            raise ValueError(f"wrong decision at {edge * 1e9:.3f} ns: {holds} fell first")
-        delays.append(window[0] - edge)
+        delays.append(decision(columns, falls, holds, edge, half) - edge)
 
         dout = crossings(time, column(columns, "v(dout)"), half, +1 if dout_bit else -1)
         dout = [t for t in dout if edge <= t < edge + DECISION_WINDOW]

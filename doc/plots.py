@@ -15,6 +15,9 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import model as column_model  # noqa: E402
 
 SENSE_CORNERS = ("tt", "ss_cold", "ff_hot")
 SPLITS = (0.02, 0.03, 0.05, 0.1, 0.2)
@@ -162,11 +165,11 @@ def offset_sets(run, corners=OFFSET_CORNERS, samples=SAMPLES):
 # model
 
 def model_delay(text, where):
-    """Sense delay that the model bench prints, which must have read every word right."""
-    errors = echoed(text, "errors", where)
-    if errors != 0:
-        raise PlotError(f"{where}: the model read {errors:.0f} words wrong")
-    return echoed(text, "delay_ps", where)
+    """Sense delay that the model's read testbench prints."""
+    try:
+        return column_model.model_figures(text)["delay_ps"]
+    except (ValueError, RuntimeError) as error:
+        raise PlotError(f"{where}: {error}") from None
 
 
 def run_tool(command, where):
@@ -190,8 +193,10 @@ def model_curves(run, work, corners=SENSE_CORNERS, splits=SPLITS):
             raise PlotError(f"{os.path.join(parameters, 'column_params.svh')}: missing")
         os.makedirs(work, exist_ok=True)
         program = os.path.join(work, f"{corner}.vvp")
-        run_tool(["iverilog", "-g2012", "-Wall", "-I", parameters, "-o", program,
-                  os.path.join(ROOT, "tb/model_sense_tb.sv"), os.path.join(ROOT, "model/column.sv")], f"model at {corner}")
+        try:
+            column_model.compile_model(ROOT, parameters, program)
+        except (OSError, RuntimeError, subprocess.TimeoutExpired) as error:
+            raise PlotError(f"model at {corner}: {error}") from None
         delays = []
         for split in splits:
             where = f"model at {corner}, split {split:g} V"

@@ -34,7 +34,7 @@ module column (
     real bl, blb;
     real split_in, itail, preamp_out, preamp_target;
     real latch_in;
-    real sense_delay, sae_rise;
+    real sense_delay;
     logic outp = 1'b1, outn = 1'b1;
     logic decided = 1'b0;
     int decision = 0;
@@ -72,15 +72,11 @@ module column (
         split_in = bl - blb + offset;
         itail = ITAIL * ibias / IBIAS_NOMINAL;
         if (pae === 1'b1)
-            preamp_target = itail * RLOAD * tanh_of(split_in / (2.0 * N_SLOPE * VT));
+            preamp_target = itail * RLOAD * $tanh(split_in / (2.0 * N_SLOPE * VT));
         else
             preamp_target = 0.0;
         preamp_out += (preamp_target - preamp_out) * STEP * 1e-9 / TAU_PREAMP;
     end
-
-    function automatic real tanh_of(input real x);
-        return $tanh(x);
-    endfunction
 
     // write: the cell flips once word line and write enable have overlapped for its write time
     for (genvar row = 0; row < 16; row++) begin : write_port
@@ -101,7 +97,6 @@ module column (
         real magnitude;
         decision++;
         token = decision;
-        sae_rise = $realtime;
         latch_in = preamp_out;
         magnitude = (latch_in < 0.0) ? -latch_in : latch_in;
         if (magnitude < 1e-9)
