@@ -13,6 +13,7 @@ LAYERS = {
     "activ": (1, 0),
     "nsd_block": (7, 21),
     "psd": (14, 0),
+    "cont": (6, 0),
     "ind": (27, 0),
     "nwell": (31, 0),
     "pwell_block": (46, 21),
@@ -107,7 +108,11 @@ def reach(ties, radius):
 def latchup(regions, dbu):
     substrate_excluded = regions["nwell"] | regions["pwell_block"]
     nplus = (regions["activ"] - regions["psd"] - regions["nsd_block"] - substrate_excluded).merged()
-    ties = ((regions["activ"] & regions["psd"]) - substrate_excluded).merged()
+    pplus = ((regions["activ"] & regions["psd"]) - substrate_excluded).merged()
+
+    # a P+ island ties the substrate only through a contact under Metal1
+    contacts = regions["cont"] & regions["metal1"]
+    ties = pplus.overlapping(contacts)
 
     figures = {}
     if nplus.is_empty():

@@ -43,6 +43,10 @@ def parse(stdout):
         ("lub_false_tie", 1, 27.0),
         ("lub_two_regions", 0, 16.0),
         ("lub_two_regions_mirrored", 0, 16.0),
+        ("lub_floating_island", 1, 32.0),
+        ("lub_island_no_metal", 1, 32.0),
+        ("lub_island_no_contact", 1, 32.0),
+        ("lub_contacted_island", 0, 5.0),
     ],
 )
 def test_latchup_known_answers(layouts, case, violations, distance):
@@ -55,6 +59,12 @@ def test_regions_and_ties_are_told_apart(layouts):
     figures = rules.measure(layouts["lub_false_tie"])
     assert figures["lub_nplus_regions"] == 1
     assert figures["lub_tie_regions"] == 1
+
+
+def test_floating_island_is_no_tie(layouts):
+    figures = rules.measure(layouts["lub_floating_island"])
+    assert figures["lub_tie_regions"] == 1
+    assert rules.measure(layouts["lub_contacted_island"])["lub_tie_regions"] == 2
 
 
 def test_nplus_in_the_well_is_exempt(layouts):

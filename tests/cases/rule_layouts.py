@@ -8,6 +8,7 @@ import klayout.db as db
 
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
+CONT = (6, 0)
 PSD = (14, 0)
 IND = (27, 0)
 NWELL = (31, 0)
@@ -23,8 +24,18 @@ def nplus(x1, y1, x2, y2):
     return [(ACTIV, (x1, y1, x2, y2))]
 
 
-def tie(x1, y1, x2, y2):
+def island(x1, y1, x2, y2):
     return [(ACTIV, (x1, y1, x2, y2)), (PSD, (x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2))]
+
+
+def tie(x1, y1, x2, y2, contact=True, metal=True):
+    x, y = (x1 + x2) / 2, (y1 + y2) / 2
+    shapes = island(x1, y1, x2, y2)
+    if contact:
+        shapes.append((CONT, (x - 0.08, y - 0.08, x + 0.08, y + 0.08)))
+    if metal:
+        shapes.append((METAL["metal1"], (x - 0.15, y - 0.15, x + 0.15, y + 0.15)))
+    return shapes
 
 
 def wide_pair(layer, width, space, run, length=None, below=False, neighbour_width=0.16):
@@ -87,6 +98,13 @@ def latchup_cases():
         + nplus(7, 0, 8, 1)
         + tie(-26, 0, -25, 1)
     )
+
+    # a P+ island counts only with a contact under Metal1
+    far_tie = tie(-31, 0, -30, 1)
+    cases["lub_floating_island"] = nplus(0, 0, 2, 1) + island(5, 0, 6, 1) + far_tie
+    cases["lub_island_no_metal"] = nplus(0, 0, 2, 1) + tie(5, 0, 6, 1, metal=False) + far_tie
+    cases["lub_island_no_contact"] = nplus(0, 0, 2, 1) + tie(5, 0, 6, 1, contact=False) + far_tie
+    cases["lub_contacted_island"] = nplus(0, 0, 2, 1) + tie(5, 0, 6, 1) + far_tie
 
     # two regions at 7 um and 16 um from one tie, in both orders
     cases["lub_two_regions"] = tie(0, 0, 1, 1) + nplus(6, 0, 8, 1) + nplus(-16, 0, -14, 1)

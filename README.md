@@ -114,7 +114,7 @@ layout/sense_core.py draws the sense core (bias, preamplifier and sense latch) w
 
 From the bottom: the tail switches and the bias switch; the tail and bias-diode units in two rows of tail, diode, tail with dummies at both ends; the sense latch, whose halves are mirrored about the centre line and whose output tracks cross once on it so that each output sees the same wiring; the preamplifier pair in two rows, A B B A over B A A B, with dummies at both ends; and the triode loads, mirrored, under the bitline pins. Substrate ties run across the cell between the groups, and the PMOS rows sit in NWell with ties. Every port is labelled on metal in the top cell.
 
-signoff/sense_core.toml checks it: zero DRC errors in the kit's deck, an LVS match against cells/sense_core.sp with its children, and the sense row on the extracted core at every corner. The project's own script layout/rules.py measures the LU.b substrate-tie distance and the wide-metal spacing rules on the same GDS (bench rules in signoff/column.toml).
+signoff/sense_core.toml checks it: zero DRC errors in the kit's deck, an LVS match against cells/sense_core.sp with its children, and the sense row on the extracted core at every corner. The project's own script layout/rules.py measures the LU.b substrate-tie distance and the wide-metal spacing rules on the same GDS (bench rules in signoff/column.toml). A substrate tie is P+ active outside NWell that reaches Metal1 through a contact, so a floating P+ island does not count.
 
 ## Model
 
