@@ -66,6 +66,7 @@ The offset rows run their 30 fixed-seed samples at tt and ff_hot in CI. The othe
 | Pair drain-source voltage, inputs at VDD (kT/q) | 5 or more | schematic, CI | 12.1 | 17.3 | 6.6 | 16.6 | 5.5 |
 | N+ areas outside NWell beyond 20 um of a substrate tie (LU.b) | 0 | drawn core, CI | 0 | | | | |
 | Spaces beside wide metal below the wide-metal rules | 0 | drawn core, CI | 0 | | | | |
+| Violations in the kit's antenna deck | 0 | drawn core, R7 | 0 | | | | |
 | Cell read current that the model uses (uA) | 20 or more | cells schematic, core extracted, CI | 52.3 | 29.7 | 71.2 | 34.0 | 40.9 |
 | Preamplifier gain that the model uses (V/V) | 2 or more | extracted, CI | 2.53 | 3.08 | 2.11 | 2.76 | 2.70 |
 | Bitline below VDD before each read, column bench (mV) | | extracted, CI | 6.3 | 7.7 | 3.3 | 5.9 | 7.0 |
@@ -105,6 +106,7 @@ The thinnest figure is the pair's drain-source voltage at ff, 1.08 V, 105 C, 5.3
 | R4 | `signoff sim signoff/column.toml offset --samples 0` at every corner | extracted, no mismatch |
 | R5 | `make crossings` | sense bench extracted, other benches schematic |
 | R6 | `make model-record OFFSET_VALUES=build/plots/offset/spec/values.csv`, the offset sigma at tt of a repeat of the CI offset run (5.58 mV, the same as CI), 5000 reads a split | model |
+| R7 | `signoff sim signoff/column.toml antenna --corner tt` | drawn core |
 
 ## Drawn core
 
@@ -114,7 +116,7 @@ layout/sense_core.py draws the sense core (bias, preamplifier and sense latch) w
 
 From the bottom: the tail switches and the bias switch; the tail and bias-diode units in two rows of tail, diode, tail with dummies at both ends; the sense latch, whose halves are mirrored about the centre line and whose output tracks cross once on it so that each output sees the same wiring; the preamplifier pair in two rows, A B B A over B A A B, with dummies at both ends; and the triode loads, mirrored, under the bitline pins. Substrate ties run across the cell between the groups, and the PMOS rows sit in NWell with ties. Every port is labelled on metal in the top cell.
 
-signoff/sense_core.toml checks it: zero DRC errors in the kit's deck, an LVS match against cells/sense_core.sp with its children, and the sense row on the extracted core at every corner. The project's own script layout/rules.py measures the LU.b substrate-tie distance and the wide-metal spacing rules on the same GDS (bench rules in signoff/column.toml). A substrate tie is P+ active outside NWell that reaches Metal1 through a contact, so a floating P+ island does not count.
+signoff/sense_core.toml checks it: zero DRC errors in the kit's deck, an LVS match against cells/sense_core.sp with its children, and the sense row on the extracted core at every corner. The project's own script layout/rules.py measures the LU.b substrate-tie distance and the wide-metal spacing rules on the same GDS (bench rules in signoff/column.toml). A substrate tie is P+ active outside NWell that reaches Metal1 through a contact, so a floating P+ island does not count. The bench antenna runs the kit's antenna deck on the same GDS, since the sign-off checks no antennas on drawn cells.
 
 ## Model
 
@@ -228,8 +230,9 @@ The preamplifier is open loop and the bias is a mirror fed from outside, so no s
 | logic | failures, reset_unknowns and counts | the sequencer driving the model in Icarus at 1 GHz (tb/logic_tb.sv), and the reset test (tb/reset_tb.sv) |
 | flow | violations, slow_slack_ns, fast_slack_ns and more | flow/run.sh: the kit's stock OpenROAD flow, then each Liberty corner alone with the 5 % derate |
 | rules | lub_violations, wide_metal_violations | layout/rules.py on build/gds/sense_core.gds, once |
+| antenna | antenna_violations, antenna_rules | layout/antenna.py: the kit's antenna deck on build/gds/sense_core.gds, once |
 
-The column and sense figures are computed from the waveforms by benches/column_measure.py and benches/sense_measure.py, the offset search is benches/offset_search.ctl, the model's fit and measures are in benches/model.py and benches/model_record.py, the flow's figures come from flow/flow_report.py, and the rule counts come from layout/rules.py. Their tests are in tests/; the rule tests write small layouts with one known violation each into a temporary folder (tests/cases/rule_layouts.py). The measures inside the cell, latch and preamp decks are tested by running each deck on stand-in subcircuits of ideal elements whose figures are known in closed form (tests/test_block_decks.py with tests/cases/preamp_known.sp, latch_known.sp and cell_known.sp). Not covered there: a nonzero error count of the latch deck (every stand-in that gives a wrong DOUT also breaks a timing measure, so the deck prints failed), the averaging of the read current (the stand-in's current is constant), and the sign of the preamplifier gain, which the deck prints as a magnitude.
+The column and sense figures are computed from the waveforms by benches/column_measure.py and benches/sense_measure.py, the offset search is benches/offset_search.ctl, the model's fit and measures are in benches/model.py and benches/model_record.py, the flow's figures come from flow/flow_report.py, the rule counts come from layout/rules.py, and the antenna count is read from the deck's report by layout/antenna.py, which fails when the report is missing or unreadable or disagrees with the deck's exit code. Their tests are in tests/; the rule tests write small layouts with one known violation each into a temporary folder (tests/cases/rule_layouts.py). The measures inside the cell, latch and preamp decks are tested by running each deck on stand-in subcircuits of ideal elements whose figures are known in closed form (tests/test_block_decks.py with tests/cases/preamp_known.sp, latch_known.sp and cell_known.sp). Not covered there: a nonzero error count of the latch deck (every stand-in that gives a wrong DOUT also breaks a timing measure, so the deck prints failed), the averaging of the read current (the stand-in's current is constant), and the sign of the preamplifier gain, which the deck prints as a magnitude.
 
 ## Files
 
