@@ -261,7 +261,6 @@ near_y = pmos_y + cross_w + 0.34
 far_y = pmos_y + cross_w + 0.86
 drain_y = nmos_y + cross_w + 0.35
 box("nwell", 0, vdd_rails[0] - 0.74, WIDTH, pmos_y + cross_w + 0.55)
-hline("m2", 0, WIDTH, sae_y, 0.3)
 
 # columns run from the outer edge inwards on both halves
 # Both halves take their own output on the near track and the other output's
@@ -280,6 +279,9 @@ for sign in (-1, 1):
     drain = reset_columns[0]
 
     # reset gates to SAE, sources to the rail
+    # The SAE line stops short of the centre so that the common-source lines
+    # cross no SAE metal on their way up.
+    hline("m2", drain - sign * 0.3, c + sign * c, sae_y, 0.3)
     gate_bar(reset_gates, reset_y, sae_y)
     box("poly", drain, sae_y - 0.15, reset_columns[1], sae_y + 0.15)
     contact(drain, sae_y)
@@ -303,9 +305,14 @@ for sign in (-1, 1):
     for x in columns[0::2]:
         vline("m1", x, nmos_y + cross_w, drain_y, 0.16)
     hline("m1", columns[0], columns[4], drain_y, 0.32)
-    stack(drain, drain_y)
-    stack(drain, reset_y + reset_w / 2)
-    vline("m3", drain, reset_y + reset_w / 2, drain_y, 0.2)
+    # the drain line up to the bar keeps 0.7 um from SAE on one side and CS on the other
+    riser = c + sign * 1.48
+    reset_mid = reset_y + reset_w / 2
+    via1(drain, reset_mid)
+    hline("m2", drain, riser, reset_mid, 0.29)
+    via2(riser, reset_mid)
+    stack(riser, drain_y)
+    vline("m3", riser, reset_mid, drain_y, 0.2)
 outer = c - 0.105 - cross_span + 0.15
 hline("m2", outer, vdd_x, pmos_y + cross_w / 2, 0.3)
 via2(vdd_x, pmos_y + cross_w / 2)
@@ -347,20 +354,26 @@ tail_columns, tail_gates = mos("nmos", "latch_tail", 2, c - span(tail_l, 2) / 2,
 vline("m1", c, input_y + input_w, tail_y, 0.16)
 sae_bar = tail_y + tail_w + 0.35
 gate_bar(tail_gates, tail_y + tail_w, sae_bar)
-contact(c, sae_bar)
-stack(c, sae_bar, vertical=False)
-vline("m3", c, sae_y, sae_bar, 0.2)
-via2(c, sae_y)
+
+# SAE climbs on two mirrored lines near the cell edges, clear of the output
+# crossover on the centre line, and reaches the tail gates on poly, which
+# passes far below the metal3 of the common source and the latch inputs
+sae_x = 0.78
+hline("poly", sae_x, mirror(sae_x), sae_bar, 0.2)
+for x in (sae_x, mirror(sae_x)):
+    vline("m3", x, sae_y, sae_bar, 0.2)
+    via2(x, sae_y)
+    contact(x, sae_bar)
+    stack(x, sae_bar)
 ptap(sae_bar + 0.6)
 for x in (tail_columns[0], tail_columns[2]):
     vline("m1", x, tail_y + tail_w, vss_rails[-1], 0.16)
 
-# cs around the latch to the tail units
+# cs around the latch to the tail units, joined on metal3 above the SAE poly
 rail = vss_rails[-1]
-hline("m2", c - 0.6, c + 0.6, rail, 0.3)
+hline("m3", c - 0.6, c + 0.6, rail, 0.3)
 for x in (c - 0.6, c + 0.6):
-    via2(x, rail)
-    vline("m3", x, cs_y, rail, 0.2)
+    vline("m3", x, cs_y, rail + 0.15, 0.2)
 
 # preamplifier pair, A B B A over B A A B
 pair_w, pair_l = finger("pair")
@@ -387,7 +400,6 @@ for y, vias, up, x1, x2 in straps:
         via1(x, y)
     via2(up, y)
 vline("m3", cs_col, rail, row1 + pair_w / 2, 0.2)
-via2(cs_col, rail)
 
 # pair gates, outer fingers to the far track and inner ones to the near track
 for gates, edge, direction, near_x, far_x in ((gates1, pair_top, 1, inn_x, inp_x), (gates2, row2, -1, inp_x, inn_x)):
