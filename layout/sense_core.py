@@ -311,7 +311,7 @@ for sign in (-1, 1):
     via1(drain, reset_mid)
     hline("m2", drain, riser, reset_mid, 0.29)
     via2(riser, reset_mid)
-    stack(riser, drain_y)
+    stack(riser, drain_y, vertical=False)
     vline("m3", riser, reset_mid, drain_y, 0.2)
 outer = c - 0.105 - cross_span + 0.15
 hline("m2", outer, vdd_x, pmos_y + cross_w / 2, 0.3)
@@ -333,25 +333,69 @@ hline("m1", c - jump - 0.08, c + jump, far_y, 0.16)
 pin("m2", "OUTN", c + jump + 0.4, far_y)
 pin("m2", "OUTP", c + 0.4, near_y)
 
-# latch input pair and tail
+# latch input pair, A B B A | B A A B
+# Two islands of four fingers, the right one the mirror of the left with the
+# inputs swapped: the pattern is common-centroid, each input has one edge finger
+# in each island, and each drain has two island ends and one inner column.
 input_w, input_l = finger("latch_input")
-input_y = nmos_y + cross_w + 0.7
-input_columns, input_gates = mos("nmos", "latch_input", 8, c - span(input_l, 8) / 2, input_y)
-for x in input_columns[1::2]:
+island = span(input_l, 4)
+island_gap = 0.56
+input_y = drain_y + 0.69
+input_top = input_y + input_w
+west, west_gates = mos("nmos", "latch_input", 4, c - island_gap / 2 - island, input_y)
+east, east_gates = mos("nmos", "latch_input", 4, c + island_gap / 2, input_y)
+input_gates = west_gates + east_gates
+
+# island ends down to their own drain bar, the inner drains cross over in the row
+# Each crossing track has a source strap on one side and the other drain on the
+# other, and the straps shield the gate tracks above from both drains. The
+# latch inputs see the drains and the tail through a few aF only, which is
+# what keeps the systematic offset down.
+for x in (west[0], west[4], east[0], east[4]):
     vline("m1", x, drain_y, input_y, 0.16)
-for x in input_columns[0::2]:
-    via1(x, input_y + input_w / 2)
-hline("m2", input_columns[0], input_columns[-1], input_y + input_w / 2, 0.2)
-input_bar = input_y + input_w + 0.35
+source_low = input_y - 0.05
+cross_low = source_low + 0.5
+cross_high = cross_low + 0.5
+source_high = cross_high + 0.5
+for (x1, x2), y in (((west[2], east[0]), cross_low), ((east[2], west[4]), cross_high)):
+    via1(x1, y)
+    via1(x2, y)
+    hline("m2", x1, x2, y, 0.2)
+for y in (source_low, source_high):
+    for x in (west[1], west[3], east[1], east[3], c):
+        via1(x, y)
+    hline("m2", west[1], east[3], y, 0.2)
+vline("m1", c, source_low, source_high, 0.16)
+
+# Every gate is contacted and its metal1 runs up to the far track, so both
+# inputs carry the same metal1; A lands on the near track, B on the far one.
+# A third source strap above the far track gives B the neighbour that the
+# second one gives A.
+input_pad = source_high + 0.47
+input_near = source_high + 0.5
+input_far = input_near + 0.5
+tail_top = input_far + 0.5
 pair_pitch = pitch(SIZES["pair"][1])
-for gates, x in ((input_gates[:4], c - 2 * pair_pitch), (input_gates[4:], c + 2 * pair_pitch)):
-    gate_bar(gates, input_y + input_w, input_bar)
-    contact(x, input_bar)
-    stack(x, input_bar)
+latch_inputs = {"A": c - 2 * pair_pitch, "B": c + 2 * pair_pitch}
+for j, gate in enumerate(input_gates):
+    x = middle(gate)
+    box("poly", gate[0], input_top, gate[1], input_pad)
+    contact(x, input_pad)
+    vline("m1", x, input_pad, input_far, 0.26)
+    via1(x, input_near if "ABBABAAB"[j] == "A" else input_far)
+hline("m2", middle(input_gates[0]), middle(input_gates[6]), input_near, 0.29)
+hline("m2", middle(input_gates[1]), middle(input_gates[7]), input_far, 0.29)
+via2(latch_inputs["A"], input_near)
+via2(latch_inputs["B"], input_far)
+hline("m2", west[1], east[3], tail_top, 0.2)
+via1(c, tail_top)
+for x in (west[1], west[3], east[1], east[3]):
+    around("m2", x, tail_top, 0.145, 0.145)
+
 tail_w, tail_l = finger("latch_tail")
-tail_y = input_bar + 0.51
+tail_y = tail_top + 0.34
 tail_columns, tail_gates = mos("nmos", "latch_tail", 2, c - span(tail_l, 2) / 2, tail_y)
-vline("m1", c, input_y + input_w, tail_y, 0.16)
+vline("m1", c, source_high, tail_y, 0.16)
 sae_bar = tail_y + tail_w + 0.35
 gate_bar(tail_gates, tail_y + tail_w, sae_bar)
 
@@ -447,7 +491,7 @@ for x in (prep_x, pren_x):
     via1(drain, load_mid)
     via2(x, load_mid)
     box("m2", min(drain, x) - 0.145, load_mid - 0.25, max(drain, x) + 0.145, load_mid + 0.25)
-    vline("m3", x, input_bar, load_mid, 0.2)
+    vline("m3", x, input_near - 0.145, load_mid, 0.2)
 ntap(load_y + load_w + 1.24)
 box("nwell", 0, rail + 0.45, WIDTH, vdd_rails[-1] + 0.74)
 
