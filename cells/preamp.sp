@@ -26,4 +26,12 @@ xt4 CS VBN TAIL VSS sg13_lv_nmos w=2u l=1u ng=1
 xs1 TAIL PAE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; one unit per 10 uA
 xs2 TAIL PAE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
+* antenna diodes
+* Each pair gate reaches a diode in metal1, as the kit's layout rules ask of
+* circuits sensitive to mismatch; the bitlines reach their drains only outside.
+* P+ in the loads' well, because the kit's dantenna model stops a transient
+* once its cathode settles near VSS, and the bitlines fall to VSS in reads.
+xdinp INP VDD dpantenna w=0.48u l=0.48u ; kit minimum, about 0.2 fF of junction
+xdinn INN VDD dpantenna w=0.48u l=0.48u
+
 .ends preamp

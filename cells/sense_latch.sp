@@ -46,4 +46,14 @@ xron OUTN SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 xrdp drainp SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 xrdn drainn SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 
+* antenna diodes on the input and cross-coupled gates, kit minimum
+* The inputs reach the preamplifier's drains and the cross-coupled gates the
+* other half's drains only through metal2 and above. The outputs fall to VSS,
+* where the kit's dantenna model stops a transient, so theirs are P+ in the
+* reset row's well.
+xdinp VSS INP dantenna w=0.48u l=0.48u
+xdinn VSS INN dantenna w=0.48u l=0.48u
+xdoutp OUTP VDD dpantenna w=0.48u l=0.48u
+xdoutn OUTN VDD dpantenna w=0.48u l=0.48u
+
 .ends sense_latch

@@ -18,6 +18,7 @@ SIZES = {
     "latch_input": (4.0, 0.15, 4),
     "latch_cross": (4.0, 0.2, 4),
     "reset": (0.6, 0.13, 1),
+    "antenna": (0.48, 0.48, 1),
 }
 
 WIDTH = 6.2
@@ -29,7 +30,7 @@ layout.technology_name = "sg13g2"
 top = layout.create_cell("sense_core")
 LAYERS = {
     "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0),
-    "via2": (29, 0), "m3": (30, 0), "nwell": (31, 0),
+    "via2": (29, 0), "m3": (30, 0), "nwell": (31, 0), "psd": (14, 0),
     "m1pin": (8, 2), "m2pin": (10, 2), "m3pin": (30, 2),
     "m1text": (8, 25), "m2text": (10, 25), "m3text": (30, 25),
 }
@@ -111,6 +112,15 @@ def finger(name):
 def place(kind, params, x, y, angle=0):
     cell = layout.create_cell(kind, "SG13_dev", params)
     top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, angle, False, x, y)))
+
+
+def antenna_diode(kind, x, y):
+    """A kit antenna diode, its diffusion lower left at (x, y); metal1 covers the
+    whole diffusion because the cell's own metal1 leaves too little around its
+    contacts (M1.c1)."""
+    width, length, _ = SIZES["antenna"]
+    place(kind, {"w": um(width), "l": um(length)}, x, y)
+    box("m1", x, y, x + width, y + length)
 
 
 def mos(kind, name, fingers, x, y):
@@ -298,6 +308,17 @@ for sign in (-1, 1):
     box("poly", gates[0][0], far_y - 0.15, gates[-1][1], far_y + 0.15)
     contact(columns[2], far_y)
     via1(columns[2], far_y)
+
+    # antenna diode of these gates beside the reset row, on the edge finger
+    # pulled down below the pmos
+    edge_gate = gates[0] if sign < 0 else gates[-1]
+    tap = c + sign * (c - 0.525)
+    tap_y = pmos_y - 0.39
+    box("poly", edge_gate[0], tap_y, edge_gate[1], pmos_y)
+    box("poly", min(tap - 0.15, edge_gate[0]), tap_y - 0.15, max(tap + 0.15, edge_gate[1]), tap_y + 0.15)
+    box("cont", tap - 0.08, tap_y - 0.08, tap + 0.08, tap_y + 0.08)
+    vline("m1", tap, reset_y, tap_y + 0.13, 0.26)
+    antenna_diode("dpantenna", c + sign * (c - 0.55) - 0.24, reset_y - 0.29)
     for x in pmos_columns[0::2]:
         via1(x, pmos_y + cross_w / 2)
 
@@ -383,6 +404,10 @@ for j, gate in enumerate(input_gates):
     contact(x, input_pad)
     vline("m1", x, input_pad, input_far, 0.26)
     via1(x, input_near if "ABBABAAB"[j] == "A" else input_far)
+for j in (0, 7):
+    x = middle(input_gates[j])
+    vline("m1", x, input_far, input_far + 0.4, 0.26)
+    antenna_diode("dantenna", x - 0.24, input_far + 0.335)
 hline("m2", middle(input_gates[0]), middle(input_gates[6]), input_near, 0.29)
 hline("m2", middle(input_gates[1]), middle(input_gates[7]), input_far, 0.29)
 via2(latch_inputs["A"], input_near)
@@ -456,12 +481,22 @@ for gates, edge, direction, near_x, far_x in ((gates1, pair_top, 1, inn_x, inp_x
         track = far if j in (0, 3) else near
         vline("m1", centres[j], pad, track, 0.26)
         via1(centres[j], track)
+
+        # above the quad an outer finger of INP and an inner one of INN run on
+        # to their diodes, which stand mirrored under the bitlines in the
+        # loads' well
+        if direction > 0 and j in (0, 2):
+            vline("m1", centres[j], track, pair_top + 2.14, 0.26)
+            antenna_diode("dpantenna", (inp_x if j == 0 else inn_x) - 0.24, pair_top + 1.66)
     hline("m2", centres[0], centres[3], far, 0.29)
     hline("m2", min(centres[1], near_x), max(centres[2], near_x), near, 0.29)
     via2(far_x, far)
     via2(near_x, near)
     if direction < 0:
         bitline_bottom = {"INP": near, "INN": far}
+
+box("nwell", inp_x - 0.55, pair_top + 1.35, inn_x + 0.55, pair_top + 2.45)
+box("psd", inp_x - 0.64, pair_top + 1.48, inn_x + 0.64, pair_top + 2.84)
 
 # pair dummies, every terminal on vss
 dummy_span = span(pair_l, 1)
@@ -474,7 +509,10 @@ for x in (c - row_span / 2 - 0.21 - dummy_span, c + row_span / 2 + 0.21):
     contact(middle(gates[0]), row2 - 0.33)
     contact(middle(gates[0]), pair_top + 0.33)
     box("m1", x + 0.07, vss_rails[-1], x + dummy_span - 0.07, rail)
-ptap(rail)
+
+# The loads' gates reach VSS through the dummies' strips, so that no substrate
+# tie separates the quad from the loads' well and the bitline diodes fit there.
+# The quad is within 11 um of the tie below it.
 
 # triode loads, mirrored
 load_w, load_l = finger("load")
