@@ -598,11 +598,11 @@ The sense core (bias, preamplifier and sense latch) is drawn by layout/sense_cor
    * - Width
      - 6.20 um, two bitcell pitches
    * - Height
-     - 40.61 um
+     - 42.38 um
    * - Area
-     - 251.8 um2
+     - 262.8 um2
 
-The macro places the cores in two tiers, so each core takes two bitcell pitches of width. From the bottom the cell holds the tail and bias switches, the tail and bias-diode units in two rows with dummies, the sense latch mirrored about the centre line with its output tracks crossed once on it, the preamplifier pair as a common-centroid quad in two rows (A B B A over B A A B) with dummies, and the triode loads under the bitline pins.
+The macro places the cores in two tiers, so each core takes two bitcell pitches of width. From the bottom the cell holds the tail and bias switches, the tail and bias-diode units in two rows with dummies, the sense latch mirrored about the centre line with its output tracks crossed once on it and its input pair common-centroid in two islands (A B B A | B A A B), the preamplifier pair as a common-centroid quad in two rows (A B B A over B A A B) with dummies, and the triode loads under the bitline pins. SAE runs on two mirrored lines near the cell edges. Each paired gate net (bitlines, latch inputs and latch outputs) carries an antenna diode of the kit's minimum size tied to its gates in Metal1. Two tiers of cores make the sense band 84.8 um tall.
 
 .. figure:: sense_core.png
    :alt: drawn sense core

@@ -53,7 +53,7 @@ Each figure names its view and its run. "Extracted" means the sense core drawn b
 | Routing and DRC markers after the stock OpenROAD flow | 0 | sequencer layout, CI | 0 | | | | |
 | Worse of setup and hold slack, slow / fast Liberty corner, 5 % derate (ns) | 0 or more | sequencer layout, CI | 0.017 / 0.117 | | | | |
 
-The offset rows run their 30 fixed-seed samples at tt and ff_hot in CI. The other three corners come from `make offset-corners` (R2). The first cut, schematic, gave 5.35 mV sigma and 0.82 mV worst shift at fs_hot and 5.41 mV and 0.94 mV at sf_cold; at ff_hot it missed the shift row with 4.98 mV, a fault of the offset bench (doc/failures.rst). Without mismatch the extracted core has a systematic offset of -0.64 mV at tt, -0.37 mV at ss_cold, -1.07 mV at ff_hot, -0.49 mV at sf_cold and -0.45 mV at fs_hot (R4).
+The offset rows run their 30 fixed-seed samples at tt and ff_hot in CI. The other three corners come from `make offset-corners` (R2). The first cut, schematic, gave 5.35 mV sigma and 0.82 mV worst shift at fs_hot and 5.41 mV and 0.94 mV at sf_cold; at ff_hot it missed the shift row with 4.98 mV, a fault of the offset bench (doc/failures.rst). Without mismatch the extracted core has a systematic offset of 0.06 mV at tt, 0.02 mV at ss_cold, -0.02 mV at ff_hot, 0.02 mV at sf_cold and 0.10 mV at fs_hot (R4), within three steps of the bench's search (0.04 mV) of zero; the core drawn before the antenna diodes, the mirrored SAE lines and the common-centroid latch inputs gave -0.64 mV at tt and -1.07 mV at ff_hot.
 
 ### Rows of the project
 
@@ -112,9 +112,13 @@ The thinnest figure is the pair's drain-source voltage at ff, 1.08 V, 105 C, 5.3
 
 ![sense core](doc/sense_core.png)
 
-layout/sense_core.py draws the sense core (bias, preamplifier and sense latch) with the kit's PCells into build/gds/sense_core.gds, which `make gds` builds and which is never committed; `make core-png` draws the picture above with layout/plot_core.py. The cell is 6.20 um wide and 40.61 um tall (251.8 um2). That is the two bitcell pitches that the macro plan gives each core, in two tiers of cores, so the drawn core fits the plan's width, and the column needs 40.6 um of height for it.
+layout/sense_core.py draws the sense core (bias, preamplifier and sense latch) with the kit's PCells into build/gds/sense_core.gds, which `make gds` builds and which is never committed; `make core-png` draws the picture above with layout/plot_core.py. The cell is 6.20 um wide and 42.38 um tall (262.8 um2). That is the two bitcell pitches that the macro plan gives each core, in two tiers of cores, so the drawn core fits the plan's width. The two tiers make the sense band 84.8 um tall, and the far tier's bitlines cross the near core above Metal3, the core's top metal.
 
-From the bottom: the tail switches and the bias switch; the tail and bias-diode units in two rows of tail, diode, tail with dummies at both ends; the sense latch, whose halves are mirrored about the centre line and whose output tracks cross once on it so that each output sees the same wiring; the preamplifier pair in two rows, A B B A over B A A B, with dummies at both ends; and the triode loads, mirrored, under the bitline pins. Substrate ties run across the cell between the groups, and the PMOS rows sit in NWell with ties. Every port is labelled on metal in the top cell.
+From the bottom: the tail switches and the bias switch; the tail and bias-diode units in two rows of tail, diode, tail with dummies at both ends; the sense latch, whose halves are mirrored about the centre line and whose output tracks cross once on it so that each output sees the same wiring; the preamplifier pair in two rows, A B B A over B A A B, with dummies at both ends; and the triode loads, mirrored, under the bitline pins. Substrate ties run across the cell between the groups below the pair, and the PMOS rows sit in NWell with ties. Every port is labelled on metal in the top cell.
+
+The latch input pair stands in two islands of four fingers, A B B A and B A A B, the second the mirror of the first with the inputs swapped, so the pair is common-centroid and each drain has the same diffusion. The inner drains cross to their own side in the row between two source straps, and the inputs' gate tracks lie between the upper source strap and a third one, so that each input and each drain has the same neighbours. The latch inputs see less than 0.01 fF of difference in coupling to the drains, the tail or SAE; copies of the extracted netlist with one such coupling changed moved the offset bench's result by 7 to 10 mV a femtofarad, which is why the straps are there. SAE reaches the latch on two mirrored Metal3 lines near the cell edges and crosses to the tail gates on poly, so that it passes neither the output crossover nor the preamplifier's common-source lines (0.18 fF to the common source, 0.10 fF to each output, extracted).
+
+Each paired gate net carries an antenna diode of the kit's minimum size tied to its gates in Metal1, as the kit's layout rules ask of circuits sensitive to mismatch (IHP SG13G2 OpenSource Layout Rules, section 7.1): dantenna on the latch inputs, and dpantenna in NWell to VDD on the bitlines and the latch outputs. The bitlines and outputs settle at VSS, where the kit's dantenna model stops an ngspice transient. The two diodes of each pair are mirrored about the centre line, and the schematics hold them for LVS. The bitline diodes stand in the loads' well, where a substrate tie ran before; the quad lies within 9.5 um of the tie below it.
 
 signoff/sense_core.toml checks it: zero DRC errors in the kit's deck, an LVS match against cells/sense_core.sp with its children, and the sense row on the extracted core at every corner. The project's own script layout/rules.py measures the LU.b substrate-tie distance and the wide-metal spacing rules on the same GDS (bench rules in signoff/column.toml). A substrate tie is P+ active outside NWell that reaches Metal1 through a contact, so a floating P+ island does not count. The bench antenna runs the kit's antenna deck on the same GDS, since the sign-off checks no antennas on drawn cells.
 
