@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 """Read errors of the model against bitline split, outside CI.
 
-Each split runs as its own Icarus process. The offset sigma is the offset_sigma
-row at tt of a sign-off run's values.csv, and the Gaussian expectation beside
-each count is the share of offsets that would turn the achieved split over.
+Each split runs as its own Icarus process, in which every read is a column of
+its own whose offset parameter is drawn here, with a seed of the split, from
+the offset_sigma row at tt of a sign-off run's values.csv. The Gaussian
+expectation beside each count is the share of offsets that would turn the
+achieved split over.
 """
 
 import argparse
@@ -11,6 +13,7 @@ import concurrent.futures
 import csv
 import math
 import os
+import random
 import subprocess
 import sys
 
@@ -45,13 +48,46 @@ def expected_errors(split_mv, sigma_mv, reads):
     return reads * 0.5 * math.erfc(split_mv / sigma_mv / math.sqrt(2))
 
 
-def run_split(program, split_mv, sigma_mv, reads, seed):
-    result = subprocess.run(
-        ["vvp", "-n", program, f"+split_mv={split_mv}", f"+sigma_mv={sigma_mv}", f"+reads={reads}", f"+seed={seed}"],
-        capture_output=True, text=True, timeout=7200)
+def draw_offsets(sigma_mv, reads, seed):
+    """Input offsets in volts, one a read, from a seeded normal draw."""
+    if reads < 1:
+        raise ValueError("at least one read is needed")
+    draw = random.Random(seed)
+    return [1e-3 * draw.gauss(0.0, sigma_mv) for _ in range(reads)]
+
+
+def offsets_file(offsets, sigma_mv, seed):
+    """READS and offset_of() for the record testbench."""
+    lines = [f"// written by benches/model_record.py: {len(offsets)} offsets, sigma {sigma_mv:.6g} mV, seed {seed}",
+             f"localparam int READS = {len(offsets)};",
+             "",
+             "function automatic real offset_of(input int index);",
+             "    case (index)"]
+    lines += [f"        {index}: return {offset:.9e};" for index, offset in enumerate(offsets)]
+    lines += ["        default: return 0.0;", "    endcase", "endfunction"]
+    return "\n".join(lines) + "\n"
+
+
+def run_split(root, params, folder, split_mv, sigma_mv, reads, seed):
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "record_offsets.svh"), "w") as handle:
+        handle.write(offsets_file(draw_offsets(sigma_mv, reads, seed), sigma_mv, seed))
+    program = os.path.join(folder, "model_record_tb.vvp")
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", params, "-I", folder, "-o", program,
+                               os.path.join(root, "tb/model_record_tb.sv"), os.path.join(root, "model/column.sv")],
+                              capture_output=True, text=True, timeout=7200)
+    if compiled.returncode != 0:
+        raise RuntimeError(f"split {split_mv} mV: iverilog: {compiled.stderr.strip()}")
+    result = subprocess.run(["vvp", "-n", program, f"+split_mv={split_mv}", f"+seed={seed}"],
+                            capture_output=True, text=True, timeout=7200)
+    with open(os.path.join(folder, "model_record_tb.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
         raise RuntimeError(f"split {split_mv} mV: vvp exited with {result.returncode}")
-    return figures(result.stdout)
+    found = figures(result.stdout)
+    if found["reads"] != reads:
+        raise RuntimeError(f"split {split_mv} mV: {found['reads']:.0f} reads, expected {reads}")
+    return found
 
 
 def main(argv):
@@ -63,16 +99,13 @@ def main(argv):
     parser.add_argument("--jobs", type=int, default=8)
     arguments = parser.parse_args(argv[1:])
 
+    root = os.getcwd()
     try:
         sigma = offset_sigma(arguments.values)
         os.makedirs(arguments.out, exist_ok=True)
-        program = os.path.join(arguments.out, "model_record_tb.vvp")
-        compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", arguments.params, "-o", program,
-                                   "tb/model_record_tb.sv", "model/column.sv"], capture_output=True, text=True)
-        if compiled.returncode != 0:
-            raise RuntimeError(f"iverilog: {compiled.stderr.strip()}")
         with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
-            runs = {split: pool.submit(run_split, program, split, sigma, arguments.reads, 1000 + index)
+            runs = {split: pool.submit(run_split, root, arguments.params, os.path.join(arguments.out, f"split_{split}"),
+                                       split, sigma, arguments.reads, 1000 + index)
                     for index, split in enumerate(SPLITS_MV)}
             results = {split: run.result() for split, run in runs.items()}
     except (OSError, ValueError, RuntimeError, subprocess.TimeoutExpired) as error:

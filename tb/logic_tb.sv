@@ -194,7 +194,8 @@ module logic_tb;
     always @(dout) begin
         dout_change = $realtime;
         if (running && rst_n) begin
-            if (dout !== 1'b0 && dout !== 1'b1)
+            // the model reads a word cut by reset as unknown, as the column may
+            if (dout !== 1'b0 && dout !== 1'b1 && (control_phase != 2 || control_write || known[control_addr]))
                 fail("DOUT unknown");
             else if (control_phase != 2 || control_write)
                 fail($sformatf("DOUT moved to %b outside a read", dout));

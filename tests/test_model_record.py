@@ -49,3 +49,37 @@ def test_figures_missing_or_garbled_fails():
         model_record.figures(log.replace("late = 0\n", ""))
     with pytest.raises(ValueError):
         model_record.figures(log.replace("errors = 18", "errors = x"))
+
+
+def test_offsets_follow_the_seed_and_sigma():
+    first = model_record.draw_offsets(5.0, 20000, 7)
+    assert first == model_record.draw_offsets(5.0, 20000, 7)
+    assert first != model_record.draw_offsets(5.0, 20000, 8)
+    mean = sum(first) / len(first)
+    sigma = (sum((value - mean) ** 2 for value in first) / len(first)) ** 0.5
+    # volts, from a sigma given in mV
+    assert sigma == pytest.approx(5e-3, rel=0.03)
+    assert abs(mean) < 2e-4
+    doubled = model_record.draw_offsets(10.0, 20000, 7)
+    assert doubled[5] == pytest.approx(2 * first[5])
+    with pytest.raises(ValueError):
+        model_record.draw_offsets(5.0, 0, 7)
+
+
+def test_offsets_file_lists_every_offset():
+    text = model_record.offsets_file([1.5e-3, -2.25e-3], 5.0, 7)
+    lines = text.splitlines()
+    assert "localparam int READS = 2;" in lines
+    assert "        0: return 1.500000000e-03;" in lines
+    assert "        1: return -2.250000000e-03;" in lines
+
+
+def test_split_run_reads_every_column(tmp_path):
+    root = os.path.join(os.path.dirname(__file__), "..")
+    found = model_record.run_split(root, os.path.join(root, "model", "typical"), str(tmp_path / "split"), 30, 5.0, 4, 3)
+    assert found["reads"] == 4
+    assert found["errors"] == 0
+    assert found["achieved_mv"] == pytest.approx(30, abs=2)
+    # at a split far inside the offsets every read goes the offset's way
+    found = model_record.run_split(root, os.path.join(root, "model", "typical"), str(tmp_path / "tiny"), 1, 500.0, 6, 3)
+    assert 0 < found["errors"] < 6
