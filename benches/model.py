@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """The bitline parameters come from the cell schematics with the extracted core on
 the bitlines, and the preamplifier, bias and latch parameters from the extracted
-core. The transistor sense delay is the sense bench's deck run once more, and
-none of its figures feeds a parameter.
+core. The transistor sense delay and latch input are the sense bench's deck run
+once more at each split, and none of their figures feeds a parameter.
 """
 
 import math
@@ -18,6 +18,8 @@ from column_measure import column, crossings, read_table, value_at  # noqa: E402
 import sense_measure  # noqa: E402
 
 SPLIT = 0.05
+SIDE_SPLITS = (0.02, 0.2)
+LATCH_PROBES = ("v(xcore.prep)", "v(xcore.pren)")
 REFERENCE_CURRENT = 10e-6
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -67,6 +69,30 @@ def compose(deck, root, header, netlist, parameters=None):
     for name, value in (parameters or {}).items():
         rest = [re.sub(rf"(\.param\b.*\b{name}\s*=\s*)\S+", rf"\g<1>{value}", line) for line in rest]
     return "\n".join(lines + rest) + "\n"
+
+
+def sense_deck(text, data, probes=()):
+    """Sense deck text that writes its waveforms to the named file, with more nodes saved."""
+    lines, found = [], set()
+    for line in text.splitlines():
+        words = line.split()
+        command = words[0].lower() if words else ""
+        if command in ("save", "wrdata"):
+            if command in found:
+                raise ValueError(f"deck has more than one {command} line")
+            if any(probe in words for probe in probes):
+                raise ValueError(f"{command} line already holds {', '.join(probes)}")
+            found.add(command)
+            if command == "wrdata":
+                if len(words) < 3 or not words[1].endswith(".dat"):
+                    raise ValueError(f"unexpected wrdata line: {line.strip()[:60]}")
+                words[1] = data
+            line = " ".join(words + list(probes))
+        lines.append(line)
+    missing = {"save", "wrdata"} - found
+    if missing:
+        raise ValueError(f"deck has no {' or '.join(sorted(missing))} line")
+    return "\n".join(lines) + "\n"
 
 
 def run_deck(text, folder, name):
@@ -222,6 +248,37 @@ def fit_latch(points, threshold):
     return {"t0": t0, "tau_latch": tau, "latch_low": low["latch_in"], "latch_high": high["latch_in"]}
 
 
+def sense_latch_inputs(columns):
+    """PREP - PREN at each of the sense deck's two decisions, BL high and then BLB high, taken
+    as the model bench takes every latch input: 50 ps before SAE crosses half supply."""
+    time = column(columns, "time")
+    half = max(column(columns, "v(vdd)")) / 2
+    edges = crossings(time, column(columns, "v(sae)"), half, +1)
+    if len(edges) != 2:
+        raise ValueError(f"sense enable rose {len(edges)} times in the sense deck, expected 2")
+    prep, pren = column(columns, "v(xcore.prep)"), column(columns, "v(xcore.pren)")
+    inputs = []
+    for edge, polarity in zip(edges, (+1, -1)):
+        start = edge - SETTLED_BEFORE_SAE
+        split = value_at(time, prep, start) - value_at(time, pren, start)
+        if split * polarity <= 0:
+            raise ValueError(f"transistor latch input {split * 1e3:.2f} mV at {edge * 1e9:.3f} ns has the wrong sign")
+        inputs.append(split)
+    return inputs
+
+
+def latch_input_error(model, transistors):
+    """Worst relative error of the model's latch inputs against the transistors', in %."""
+    if len(model) != len(transistors) or not model:
+        raise ValueError("the model and the transistors must give the same decisions")
+    worst = 0.0
+    for modelled, measured in zip(model, transistors):
+        if modelled * measured <= 0:
+            raise ValueError(f"model latch input {modelled * 1e3:.2f} mV against {measured * 1e3:.2f} mV: sign differs")
+        worst = max(worst, 100 * abs(modelled - measured) / abs(measured))
+    return worst
+
+
 # model
 
 PARAMETERS = (
@@ -262,18 +319,16 @@ def compile_model(root, parameters, program):
 
 def model_figures(log):
     """The figures that the read testbench prints, which must have read every word right."""
-    figures = echoed(log, ("delay_ps", "dout_ps", "access_ns", "preamp_split_mv", "errors"))
+    figures = echoed(log, ("delay_ps", "dout_ps", "access_ns", "preamp_split_mv", "preamp_split_blb_mv", "errors"))
     if figures["errors"] != 0:
         raise RuntimeError(f"the model read {figures['errors']:.0f} words wrong")
     return figures
 
 
-def run_model(root, folder, split):
-    program = os.path.join(folder, "model_sense_tb.vvp")
-    compile_model(root, folder, program)
+def run_model(program, folder, split, name="model_sense_tb"):
     result = subprocess.run(["vvp", "-n", program, f"+split={split}"], capture_output=True, text=True, timeout=TIMEOUT)
     log = result.stdout + result.stderr
-    with open(os.path.join(folder, "model_sense_tb.log"), "w") as handle:
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(log)
     if result.returncode != 0:
         raise RuntimeError(f"vvp exited with {result.returncode}")
@@ -325,18 +380,41 @@ def main():
         with open(os.path.join(folder, "column_params.svh"), "w") as handle:
             handle.write(parameter_file(values, corner))
 
-        # the model, then the transistors at the same split
-        model = run_model(root, folder, SPLIT)
-        run_deck(compose("benches/sense.sp", root, header, netlist, {"split": SPLIT}), folder, "sense")
-        transistors = sense_measure.measure(read_table(os.path.join(folder, "sense.dat")))
+        # the model, then the transistors at the same split, with their latch inputs
+        program = os.path.join(folder, "model_sense_tb.vvp")
+        compile_model(root, folder, program)
+        model = run_model(program, folder, SPLIT)
+        deck = compose("benches/sense.sp", root, header, netlist, {"split": SPLIT})
+        run_deck(sense_deck(deck, "sense.dat", LATCH_PROBES), folder, "sense")
+        columns = read_table(os.path.join(folder, "sense.dat"))
+        transistors = sense_measure.measure(columns)
+        transistor_inputs = sense_latch_inputs(columns)
+        model_inputs = [1e-3 * model["preamp_split_mv"], 1e-3 * model["preamp_split_blb_mv"]]
+        input_error = latch_input_error(model_inputs, transistor_inputs)
+
+        # sense delay at a small and a large split
+        sides = {}
+        for split in SIDE_SPLITS:
+            label = f"{1e3 * split:.0f}mv"
+            modelled = run_model(program, folder, split, f"model_sense_tb_{label}")
+            deck = compose("benches/sense.sp", root, header, netlist, {"split": split})
+            run_deck(sense_deck(deck, f"sense_{label}.dat"), folder, f"sense_{label}")
+            measured = sense_measure.measure(read_table(os.path.join(folder, f"sense_{label}.dat")))
+            sides[label] = (modelled["delay_ps"], measured["delay_ps"], error_pct(modelled["delay_ps"], measured["delay_ps"]))
+        delay_error = error_pct(model["delay_ps"], transistors["delay_ps"])
     except (OSError, ValueError, RuntimeError, subprocess.TimeoutExpired) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
     figures = {
-        "error_pct": error_pct(model["delay_ps"], transistors["delay_ps"]),
+        "error_pct": delay_error,
         "delay_ps": model["delay_ps"],
         "transistor_delay_ps": transistors["delay_ps"],
+        "latch_input_error_pct": input_error,
+        "latch_input_bl_mv": model_inputs[0] * 1e3,
+        "latch_input_blb_mv": -model_inputs[1] * 1e3,
+        "transistor_latch_input_bl_mv": transistor_inputs[0] * 1e3,
+        "transistor_latch_input_blb_mv": -transistor_inputs[1] * 1e3,
         "dout_ps": model["dout_ps"],
         "access_ns": model["access_ns"],
         "preamp_split_mv": model["preamp_split_mv"],
@@ -354,6 +432,10 @@ def main():
         "latch_high_mv": values["latch_high"] * 1e3,
         "tout_ps": values["tout"] * 1e12,
     }
+    for label, (modelled, measured, error) in sides.items():
+        figures[f"error_{label}_pct"] = error
+        figures[f"delay_{label}_ps"] = modelled
+        figures[f"transistor_delay_{label}_ps"] = measured
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -92,6 +92,7 @@ module model_sense_tb;
         $display("dout_ps = %.3f", 1e3 * ((dout_delay[0] > dout_delay[1]) ? dout_delay[0] : dout_delay[1]));
         $display("access_ns = %.4f", access);
         $display("preamp_split_mv = %.3f", 1e3 * preamp_split[0]);
+        $display("preamp_split_blb_mv = %.3f", 1e3 * preamp_split[1]);
         $display("errors = %0d", errors);
         $finish;
     end

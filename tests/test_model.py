@@ -206,3 +206,101 @@ def test_compose_drops_supplied_cells(tmp_path):
     assert ".subckt column A" in lines
     assert ".subckt bitcell A" not in lines
     assert ".param split=0.1" in lines
+
+
+# latch input of the transistors in the sense deck
+
+SENSE_DECK = """sense bench
+.control
+save v(vdd) v(sae) v(outp)
+tran 2p 7.5n
+wrdata sense.dat v(vdd) v(sae) v(outp)
+.endc
+.end
+"""
+
+
+def test_sense_deck_adds_probes_and_renames_output():
+    text = model.sense_deck(SENSE_DECK, "sense_20mv.dat", model.LATCH_PROBES)
+    lines = text.splitlines()
+    assert "save v(vdd) v(sae) v(outp) v(xcore.prep) v(xcore.pren)" in lines
+    assert "wrdata sense_20mv.dat v(vdd) v(sae) v(outp) v(xcore.prep) v(xcore.pren)" in lines
+    plain = model.sense_deck(SENSE_DECK, "sense_200mv.dat").splitlines()
+    assert "save v(vdd) v(sae) v(outp)" in plain
+    assert "wrdata sense_200mv.dat v(vdd) v(sae) v(outp)" in plain
+
+
+@pytest.mark.parametrize("deck", [
+    SENSE_DECK.replace("save v(vdd) v(sae) v(outp)\n", ""),
+    SENSE_DECK.replace("wrdata sense.dat v(vdd) v(sae) v(outp)\n", ""),
+    SENSE_DECK.replace("tran 2p 7.5n", "save v(dout)"),
+    SENSE_DECK.replace("wrdata sense.dat", "wrdata"),
+])
+def test_sense_deck_garbled_fails(deck):
+    with pytest.raises(ValueError):
+        model.sense_deck(deck, "sense.dat", model.LATCH_PROBES)
+
+
+def sense_columns(first=0.12, second=-0.11, kick=0.05):
+    """Two SAE rises at 2.1 and 5.6 ns; the split is held until SAE starts, then the latch kicks it."""
+    time = ramp(0, 7.5e-9, 2e-12)
+    edges = (2.1e-9, 5.6e-9)
+    sae = [0.0] * len(time)
+    for start in edges:
+        pulse = edge(time, start - 25e-12, rise=50e-12)
+        sae = [max(level, high if t < start + 1.3e-9 else 0.0) for level, high, t in zip(sae, pulse, time)]
+    prep, pren = [], []
+    for t in time:
+        split = first if t < 3.6e-9 else second
+        if any(start - 25e-12 <= t < start + 1e-9 for start in edges):
+            split += kick if split > 0 else -kick
+        prep.append(1.0 + split / 2)
+        pren.append(1.0 - split / 2)
+    return {"time": time, "v(vdd)": [SUPPLY] * len(time), "v(sae)": sae, "v(xcore.prep)": prep, "v(xcore.pren)": pren}
+
+
+def test_sense_latch_inputs_known_answer():
+    inputs = model.sense_latch_inputs(sense_columns())
+    # 50 ps before SAE crosses half supply, ahead of the latch's kick
+    assert inputs[0] == pytest.approx(0.12, abs=1e-6)
+    assert inputs[1] == pytest.approx(-0.11, abs=1e-6)
+
+
+def test_sense_latch_inputs_wrong_sign_or_missing_fails():
+    with pytest.raises(ValueError):
+        model.sense_latch_inputs(sense_columns(first=-0.12))
+    with pytest.raises(ValueError):
+        model.sense_latch_inputs(sense_columns(second=0.11))
+    columns = sense_columns()
+    del columns["v(xcore.pren)"]
+    with pytest.raises(ValueError):
+        model.sense_latch_inputs(columns)
+    columns = sense_columns()
+    columns["v(sae)"] = [0.0] * len(columns["time"])
+    with pytest.raises(ValueError):
+        model.sense_latch_inputs(columns)
+
+
+def test_latch_input_error_worst_of_both_orders():
+    assert model.latch_input_error([0.11, -0.10], [0.10, -0.10]) == pytest.approx(10.0)
+    assert model.latch_input_error([0.10, -0.11], [0.10, -0.10]) == pytest.approx(10.0)
+    assert model.latch_input_error([0.05, -0.10], [0.10, -0.10]) == pytest.approx(50.0)
+    assert model.latch_input_error([0.20, -0.10], [0.10, -0.10]) == pytest.approx(100.0)
+
+
+def test_latch_input_error_garbled_fails():
+    with pytest.raises(ValueError):
+        model.latch_input_error([0.1, 0.1], [0.1, -0.1])
+    with pytest.raises(ValueError):
+        model.latch_input_error([0.1], [0.1, -0.1])
+    with pytest.raises(ValueError):
+        model.latch_input_error([], [])
+
+
+def test_model_log_needs_both_latch_inputs():
+    log = "delay_ps = 95.2\ndout_ps = 255.7\naccess_ns = 1.2443\npreamp_split_mv = 118.8\npreamp_split_blb_mv = -118.8\nerrors = 0\n"
+    assert model.model_figures(log)["preamp_split_blb_mv"] == pytest.approx(-118.8)
+    with pytest.raises(ValueError):
+        model.model_figures(log.replace("preamp_split_blb_mv = -118.8\n", ""))
+    with pytest.raises(RuntimeError):
+        model.model_figures(log.replace("errors = 0", "errors = 1"))
