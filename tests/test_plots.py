@@ -148,7 +148,7 @@ def test_offset_garbled_log_fails(tmp_path, log):
 
 # model
 
-MODEL_LOG = "delay_ps = 95.491\ndout_ps = 255.947\naccess_ns = 1.2443\npreamp_split_mv = 116.498\nerrors = 0\n"
+MODEL_LOG = "delay_ps = 95.491\ndout_ps = 255.947\naccess_ns = 1.2443\npreamp_split_mv = 116.498\npreamp_split_blb_mv = -116.498\nerrors = 0\n"
 
 
 def test_model_delay_known_answer():
