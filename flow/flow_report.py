@@ -14,6 +14,14 @@ SLACK = re.compile(r"^worst slack (max|min) (\S+)$", re.MULTILINE)
 ANTENNA_NETS = re.compile(r"^\[INFO ANT-0002\] Found (\d+) net violations\.$", re.MULTILINE)
 AREA = re.compile(r"^Design area ([\d.]+) um\^2 [\d.]+% utilization\.$", re.MULTILINE)
 CELLS = re.compile(r"^cells (\d+)$", re.MULTILINE)
+CHECK = re.compile(r"^check (\S+) (\S+)$")
+ROLES = {"setup", "output_setup", "hold", "output_hold", "recovery", "removal", "data_check_setup"}
+REQUIRED_ROLES = ROLES - {"output_hold", "output_setup"}
+PERIOD = re.compile(r"^clock_period (\S+)$", re.MULTILINE)
+PORT = re.compile(r"^port_(input|output) (\S+) (max|min) (?:(none)|(\S+)(?: (\S+))?)$")
+RESET_PINS = re.compile(r"^reset_assert_pins (\d+)$", re.MULTILINE)
+RESET_PIN = re.compile(r"^reset_assert (?:(direct|through_clear) (\S+)|(unreached)) (\S+)$")
+BUS = re.compile(r"^(\w+)\[\d+\]$")
 
 
 class ReportError(ValueError):
@@ -146,6 +154,122 @@ def worst_slacks(text):
     return found["max"], found["min"]
 
 
+def number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ReportError(f"{what}: unreadable value {text}") from None
+    if not math.isfinite(value):
+        raise ReportError(f"{what} is {text}")
+    return value
+
+
+def check_slacks(text):
+    """Worst slack of each kind of check, from the timing script's 'check ROLE SLACK' lines."""
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith("check "):
+            continue
+        match = CHECK.match(line)
+        if not match:
+            raise ReportError(f"unreadable check line: {line[:60]}")
+        role, value = match.groups()
+        if role not in ROLES:
+            raise ReportError(f"check of an unknown kind: {role}")
+        if role in found:
+            raise ReportError(f"check {role}: reported twice")
+        found[role] = number(value, f"check {role}")
+    missing = REQUIRED_ROLES - set(found)
+    if missing:
+        raise ReportError(f"checks not reported: {', '.join(sorted(missing))}")
+    return found
+
+
+def split_slacks(checks):
+    """Setup (registers and outputs), hold (registers and outputs), recovery and removal."""
+    setup = min(checks[role] for role in ("setup", "output_setup") if role in checks)
+    hold = min(checks[role] for role in ("hold", "output_hold") if role in checks)
+    return {"setup": setup, "hold": hold, "recovery": checks["recovery"], "removal": checks["removal"]}
+
+
+def reset_assertion(text):
+    """Worst slack from RST_N falling to a clear pin against the next edge, and how many pins
+    were reached only through another register's clear. Every clear pin must be reached."""
+    count = int(only(RESET_PINS, text, "reset clear pin count"))
+    if count < 1:
+        raise ReportError("no clear pin is driven by the reset")
+    slacks, through = {}, 0
+    for line in text.splitlines():
+        if not line.startswith("reset_assert "):
+            continue
+        match = RESET_PIN.match(line)
+        if not match:
+            raise ReportError(f"unreadable reset line: {line[:60]}")
+        route, value, unreached, pin = match.groups()
+        if unreached:
+            raise ReportError(f"RST_N falling reaches no path to {pin}")
+        if pin in slacks:
+            raise ReportError(f"reset clear pin {pin}: reported twice")
+        slacks[pin] = number(value, f"reset clear pin {pin}")
+        through += route == "through_clear"
+    if len(slacks) != count:
+        raise ReportError(f"{len(slacks)} reset clear pins timed, {count} driven by the reset")
+    return min(slacks.values()), through
+
+
+def port_timing(text):
+    """Input setup and hold and clock to output at the ports, in ns from the clock's edge at CLK.
+
+    An input must arrive a setup time before the edge that takes it and hold for a hold
+    time after that edge. The arrival that the constraints assume, plus the slack, is the
+    latest or earliest it may move. Buses are taken at their worst bit.
+    """
+    period = number(only(PERIOD, text, "clock period"), "clock period")
+    if period <= 0:
+        raise ReportError("clock period must be positive")
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith("port_"):
+            continue
+        match = PORT.match(line)
+        if not match:
+            raise ReportError(f"unreadable port line: {line[:60]}")
+        kind, port, side, none, first, second = match.groups()
+        if (kind, port, side) in found:
+            raise ReportError(f"port {port} {side}: reported twice")
+        if none:
+            found[(kind, port, side)] = None
+            continue
+        if (kind == "input") != (second is not None):
+            raise ReportError(f"port {port}: {'slack and arrival' if kind == 'input' else 'one arrival'} expected")
+        if kind == "input":
+            slack, arrival = number(first, f"port {port} slack"), number(second, f"port {port} arrival")
+            found[(kind, port, side)] = period - arrival - slack if side == "max" else arrival - slack
+        else:
+            found[(kind, port, side)] = number(first, f"port {port} arrival")
+
+    timing = {}
+    for (kind, port, side), value in found.items():
+        if (kind, port, "min" if side == "max" else "max") not in found:
+            raise ReportError(f"port {port}: {'min' if side == 'max' else 'max'} not reported")
+        bus = BUS.match(port)
+        name = (bus.group(1) if bus else port).lower()
+        if kind == "input":
+            key = f"input_{'setup' if side == 'max' else 'hold'}_{name}_ns"
+            worse = max
+        else:
+            key = f"clock_to_{name}_{side}_ns"
+            worse = max if side == "max" else min
+        if value is None:
+            if kind == "output" or side == "max":
+                raise ReportError(f"port {port}: no {side} path")
+            continue
+        timing[key] = worse(timing[key], value) if key in timing else value
+    if not any(key.startswith("clock_to_") for key in timing) or not any(key.startswith("input_") for key in timing):
+        raise ReportError("no port timing reported")
+    return timing
+
+
 def constraints_clean(text, corner):
     if text.strip():
         raise ReportError(f"check_setup at the {corner} corner: {text.strip().splitlines()[0][:80]}")
@@ -162,13 +286,18 @@ def figures(arguments):
     antennas = antenna_nets(layout)
     cells, area = layout_size(layout)
     result = {"violations": route + kit + antennas}
-    slacks = {}
+    logs, details = {}, {}
     for corner in ("slow", "fast"):
         constraints_clean(read(getattr(arguments, f"{corner}_check")), corner)
-        slacks[corner] = worst_slacks(read(getattr(arguments, corner)))
-        result[f"{corner}_slack_ns"] = min(slacks[corner])
+        logs[corner] = read(getattr(arguments, corner))
+        result[f"{corner}_slack_ns"] = min(worst_slacks(logs[corner]))
     for corner in ("slow", "fast"):
-        result[f"{corner}_setup_ns"], result[f"{corner}_hold_ns"] = slacks[corner]
+        for kind, slack in split_slacks(check_slacks(logs[corner])).items():
+            details[f"{corner}_{kind}_ns"] = slack
+        details[f"{corner}_reset_assert_ns"], details[f"{corner}_reset_through_clear"] = reset_assertion(logs[corner])
+        for name, value in port_timing(logs[corner]).items():
+            details[f"{corner}_{name}"] = value
+    result.update(details)
     result.update(route_markers=route, drc_markers=kit, antenna_nets=antennas, density_markers=density, cells=cells, area_um2=area)
     return result
 

@@ -31,6 +31,27 @@ set_input_delay {*}$outside -min 0.08 $inputs
 # gate beside it holds the clear until the second stage rises, so that edge times no path.
 set_false_path -rise_from [get_ports rst_n]
 
+# A falling RST_N must reach every clear pin that it drives before the next edge reaches that
+# flip-flop, or the edge may start a control that the clear then cuts short. Each such pin gets
+# a setup data check against its own clock pin, moved from the launching edge to the next one.
+# A clear pin falls only after RST_N, so clock-launched falls into it are no paths. Clear pins
+# tied high belong to the registers that need no reset.
+set clock_pins [all_registers -clock_pins]
+set clear_pins {}
+foreach clear [all_registers -async_pins] {
+    if {[sta::pin_sim_logic_value $clear] ne "X"} continue
+    lappend clear_pins $clear
+    set register [get_full_name [get_cells -of_objects $clear]]
+    foreach clock $clock_pins {
+        if {[get_full_name [get_cells -of_objects $clock]] eq $register} {
+            set_data_check -rise_from $clock -fall_to $clear -setup 0
+        }
+    }
+}
+set_multicycle_path 1 -setup -fall_from [get_ports rst_n] -to $clear_pins
+set_false_path -from $clock_pins -fall_to $clear_pins
+group_path -name reset_assert -fall_from [get_ports rst_n] -to $clear_pins
+
 # The column's events within the cycle count from these edges: the controls settle within
 # half a period after the clock, and none switches ahead of it.
 set_output_delay {*}$outside -max 0.50 [all_outputs]

@@ -35,7 +35,43 @@ FULL_DRC = database(["M1.b", "AFil.g/g1", "M1.j/k"], ["M1.b", "AFil.g/g1", "M1.j
 RULES_DRC = database(["M1.b"], ["M1.b"])
 
 
+CHECKS = """check removal 0.7619
+check hold 0.1735
+check output_hold 0.3689
+check data_check_setup 0.0236
+check recovery 0.0167
+check output_setup 0.0465
+check setup 0.0562
+"""
+
+PORTS = """clock_period 1.0000
+port_input addr[0] max 0.0541 0.7805
+port_input addr[0] min 0.2563 0.4509
+port_input addr[1] max 0.0245 0.7805
+port_input addr[1] min 0.3655 0.4509
+port_input rst_n max 0.0236 0.7805
+port_input rst_n min none
+port_output sae max 0.8515
+port_output sae min 0.7529
+port_output wl[0] max 0.8380
+port_output wl[0] min 0.7419
+port_output wl[1] max 0.8525
+port_output wl[1] min 0.7314
+"""
+
+RESET = """reset_assert_pins 3
+reset_assert direct 0.4088 reset_stage[0]$_DFF_PN0_/RESET_B
+reset_assert direct -0.0413 wl[15]$_DFF_PN0_/RESET_B
+reset_assert through_clear 0.0236 wl[14]$_DFF_PN0_/RESET_B
+"""
+
+
+def timing_log(slacks):
+    return slacks + CHECKS + PORTS + RESET
+
+
 def write_run(folder, slow="worst slack max -0.3320\nworst slack min 0.3429\n", fast="worst slack max 0.2803\nworst slack min 0.1530\n"):
+    slow, fast = timing_log(slow), timing_log(fast)
     files = {
         "route_drc": ROUTE_REPORT,
         "route_metrics": '{"detailedroute__route__drc_errors": 2}',
@@ -69,7 +105,14 @@ def test_known_run(tmp_path, capsys):
     assert printed["density_markers"] == "2"
     assert float(printed["slow_slack_ns"]) == pytest.approx(-0.332, abs=1e-6)
     assert float(printed["fast_slack_ns"]) == pytest.approx(0.153, abs=1e-6)
-    assert float(printed["slow_hold_ns"]) == pytest.approx(0.3429, abs=1e-6)
+    # each kind of check on its own: output setup and register hold are the worse of their pairs
+    assert float(printed["slow_setup_ns"]) == pytest.approx(0.0465, abs=1e-6)
+    assert float(printed["slow_hold_ns"]) == pytest.approx(0.1735, abs=1e-6)
+    assert float(printed["slow_recovery_ns"]) == pytest.approx(0.0167, abs=1e-6)
+    assert float(printed["slow_removal_ns"]) == pytest.approx(0.7619, abs=1e-6)
+    assert float(printed["fast_reset_assert_ns"]) == pytest.approx(-0.0413, abs=1e-6)
+    assert printed["fast_reset_through_clear"] == "1"
+    assert float(printed["slow_clock_to_wl_max_ns"]) == pytest.approx(0.8525, abs=1e-6)
     assert printed["cells"] == "180"
     assert float(printed["area_um2"]) == pytest.approx(3975)
 
@@ -81,8 +124,90 @@ def test_worse_of_setup_and_hold_in_either_order(tmp_path, capsys, setup, hold):
     assert status == 0
     for corner in ("slow", "fast"):
         assert float(printed[f"{corner}_slack_ns"]) == pytest.approx(min(setup, hold), abs=1e-6)
-        assert float(printed[f"{corner}_setup_ns"]) == pytest.approx(setup, abs=1e-6)
-        assert float(printed[f"{corner}_hold_ns"]) == pytest.approx(hold, abs=1e-6)
+
+
+@pytest.mark.parametrize("register, output", [(0.05, 0.2), (0.2, 0.05), (-0.1, 0.3)])
+def test_setup_and_hold_take_registers_and_outputs_in_either_order(register, output):
+    checks = flow_report.check_slacks(CHECKS.replace("check setup 0.0562", f"check setup {register}")
+                                      .replace("check output_setup 0.0465", f"check output_setup {output}")
+                                      .replace("check hold 0.1735", f"check hold {output}")
+                                      .replace("check output_hold 0.3689", f"check output_hold {register}"))
+    slacks = flow_report.split_slacks(checks)
+    assert slacks["setup"] == pytest.approx(min(register, output))
+    assert slacks["hold"] == pytest.approx(min(register, output))
+    # recovery stands apart from setup, removal from hold
+    assert slacks["recovery"] == pytest.approx(0.0167)
+    assert slacks["removal"] == pytest.approx(0.7619)
+
+
+@pytest.mark.parametrize("text", [
+    CHECKS.replace("check recovery 0.0167\n", ""),
+    CHECKS.replace("check data_check_setup 0.0236\n", ""),
+    CHECKS + "check recovery 0.2\n",
+    CHECKS + "check gated_clock_setup 0.2\n",
+    CHECKS.replace("check hold 0.1735", "check hold INF"),
+    CHECKS.replace("check hold 0.1735", "check hold 0,17"),
+    CHECKS.replace("check hold 0.1735", "check hold 0.17 ns"),
+])
+def test_missing_or_garbled_checks_fail(text):
+    with pytest.raises(ReportError):
+        flow_report.check_slacks(text)
+
+
+def test_reset_assertion_worst_in_either_order():
+    assert flow_report.reset_assertion(RESET) == (pytest.approx(-0.0413), 1)
+    lines = RESET.splitlines()
+    reordered = "\n".join([lines[0]] + lines[1:][::-1]) + "\n"
+    assert flow_report.reset_assertion(reordered) == (pytest.approx(-0.0413), 1)
+    through = RESET.replace("through_clear 0.0236", "through_clear -0.2760")
+    assert flow_report.reset_assertion(through) == (pytest.approx(-0.276), 1)
+
+
+@pytest.mark.parametrize("text", [
+    RESET.replace("reset_assert_pins 3", "reset_assert_pins 4"),
+    RESET.replace("reset_assert_pins 3\n", ""),
+    RESET.replace("reset_assert_pins 3", "reset_assert_pins 0").split("reset_assert direct")[0],
+    RESET.replace("through_clear 0.0236 wl[14]", "unreached wl[14]"),
+    RESET.replace("wl[14]", "wl[15]"),
+    RESET.replace("direct -0.0413", "direct nan"),
+    RESET.replace("direct -0.0413", "sideways -0.0413"),
+])
+def test_missing_or_garbled_reset_report_fails(text):
+    with pytest.raises(ReportError):
+        flow_report.reset_assertion(text)
+
+
+def test_port_timing_known_answer():
+    timing = flow_report.port_timing(PORTS)
+    # setup: a period less the assumed arrival and the slack; hold: the arrival less the slack
+    assert timing["input_setup_addr_ns"] == pytest.approx(1.0 - 0.7805 - 0.0245)
+    assert timing["input_hold_addr_ns"] == pytest.approx(0.4509 - 0.2563)
+    assert timing["input_setup_rst_n_ns"] == pytest.approx(1.0 - 0.7805 - 0.0236)
+    assert "input_hold_rst_n_ns" not in timing
+    # a bus at its worst bit, latest on the late side and earliest on the early side
+    assert timing["clock_to_wl_max_ns"] == pytest.approx(0.8525)
+    assert timing["clock_to_wl_min_ns"] == pytest.approx(0.7314)
+    assert timing["clock_to_sae_min_ns"] == pytest.approx(0.7529)
+    swapped = PORTS.replace("wl[0] max 0.8380", "wl[0] max 0.8725").replace("wl[0] min 0.7419", "wl[0] min 0.7214")
+    timing = flow_report.port_timing(swapped)
+    assert timing["clock_to_wl_max_ns"] == pytest.approx(0.8725)
+    assert timing["clock_to_wl_min_ns"] == pytest.approx(0.7214)
+
+
+@pytest.mark.parametrize("text", [
+    PORTS.replace("clock_period 1.0000\n", ""),
+    PORTS.replace("port_output sae min 0.7529\n", ""),
+    PORTS.replace("port_output sae min 0.7529", "port_output sae min none"),
+    PORTS.replace("port_input addr[0] max 0.0541 0.7805", "port_input addr[0] max none"),
+    PORTS.replace("port_input addr[0] max 0.0541 0.7805", "port_input addr[0] max 0.0541"),
+    PORTS.replace("port_output sae max 0.8515", "port_output sae max 0.8515 0.1"),
+    PORTS + "port_output sae max 0.9\n",
+    PORTS.replace("0.8515", "x"),
+    PORTS.replace("port_output", "port_outlet"),
+])
+def test_missing_or_garbled_port_timing_fails(text):
+    with pytest.raises(ReportError):
+        flow_report.port_timing(text)
 
 
 @pytest.mark.parametrize("report", [
