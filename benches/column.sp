@@ -83,7 +83,7 @@ save v(vdd) v(clk) v(dout) v(xdut.bl) v(xdut.blb) i(vsense)
 tran 5p 103n
 set wr_singlescale
 set wr_vecnames
-wrdata column.dat v(vdd) v(dout) v(xdut.bl) v(xdut.blb) i(vsense)
+wrdata column.dat v(vdd) v(clk) v(dout) v(xdut.bl) v(xdut.blb) i(vsense)
 + v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
 + v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
 .endc

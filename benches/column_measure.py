@@ -5,7 +5,8 @@ The deck runs the 16-word checkerboard (1 in word 0): 16 writes in address order
 then 16 reads in address order, three clock cycles each. Read k is the second
 rise of word line k. Its window runs to the next read's word-line rise (the last
 one to the end of the run), and DOUT must cross half the supply toward word k's
-data inside it.
+data inside it. The word line rises after the clock edge that starts cycle 1, so
+the first clock rise after it starts cycle 2, at which the sequencer raises SAE.
 """
 
 import math
@@ -97,8 +98,14 @@ def measure(columns):
     if read_rise != sorted(read_rise):
         raise ValueError("reads are not in address order")
 
+    clock = crossings(time, column(columns, "v(clk)"), half, +1)
+    if len(clock) < 2:
+        raise ValueError("the clock rose fewer than twice")
+    period = (clock[-1] - clock[0]) / (len(clock) - 1)
+
     errors = 0
     access = []
+    clock_to_dout = []
     missing = []
     for word in range(WORDS):
         start = read_rise[word]
@@ -107,6 +114,12 @@ def measure(columns):
         edges = [t for t in crossings(time, dout, half, +1 if bit else -1) if start <= t < stop]
         if edges:
             access.append(edges[0] - start)
+            following = [t for t in clock if t > start]
+            if not following or following[0] - start > period:
+                raise ValueError(f"read {word}: no clock edge within a period after the word line rose")
+            if edges[0] < following[0]:
+                raise ValueError(f"read {word}: DOUT crossed before the clock edge that starts cycle 2")
+            clock_to_dout.append(edges[0] - following[0])
         else:
             missing.append(word)
         if (value_at(time, dout, stop) > half) != bool(bit):
@@ -125,6 +138,7 @@ def measure(columns):
     figures = {"errors": errors}
     if not missing:
         figures["access_ns"] = max(access) * 1e9
+        figures["clock_to_dout_ns"] = max(clock_to_dout) * 1e9
     figures["energy_fj"] = energy * 1e15
     figures["precharge_mv"] = precharge * 1e3
     return figures, missing

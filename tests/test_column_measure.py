@@ -14,11 +14,16 @@ WORDS = 16
 STEP = 10e-12
 
 
-def waveforms(access=0.8e-9, wrong=(), late=(), current=-20e-6, bl_low=0.0):
-    """Sixteen writes then sixteen reads, 3 ns an operation, read k's word line at 51.5 + 3k ns."""
+CLOCK_LEAD = 0.15e-9
+
+
+def waveforms(access=1.2e-9, wrong=(), late=(), current=-20e-6, bl_low=0.0):
+    """Sixteen writes then sixteen reads, 3 ns an operation, read k's word line at 51.5 + 3k ns,
+    0.15 ns after the clock edge that starts cycle 1, so cycle 2 starts 0.85 ns after it."""
     count = int(100e-9 / STEP) + 1
     time = [i * STEP for i in range(count)]
     columns = {"time": time, "v(vdd)": [VDD] * count, "i(vsense)": [current] * count}
+    columns["v(clk)"] = [VDD if (t + CLOCK_LEAD - 1.5e-9) % 1e-9 < 0.5e-9 else 0.0 for t in time]
 
     def pulse(start, width):
         return [VDD if start <= t < start + width else 0.0 for t in time]
@@ -51,21 +56,23 @@ def write_table(path, columns):
 
 
 def test_known_access_energy_and_precharge():
-    figures, missing = column_measure.measure(waveforms(access=0.8e-9, current=-20e-6, bl_low=0.015))
+    figures, missing = column_measure.measure(waveforms(access=1.2e-9, current=-20e-6, bl_low=0.015))
     assert missing == []
     assert figures["errors"] == 0
-    assert figures["access_ns"] == pytest.approx(0.8, abs=0.02)
+    assert figures["access_ns"] == pytest.approx(1.2, abs=0.02)
+    # from the edge that starts cycle 2, not from the one before it or the word line
+    assert figures["clock_to_dout_ns"] == pytest.approx(0.35, abs=0.02)
     # 20 uA at 1.2 V over one 3 ns read
     assert figures["energy_fj"] == pytest.approx(72.0, rel=0.02)
     assert figures["precharge_mv"] == pytest.approx(15.0, abs=0.5)
 
 
 def test_slowest_read_sets_access_in_either_order():
-    slow_first = waveforms(access=0.8e-9)
+    slow_first = waveforms(access=1.2e-9)
     figures, _ = column_measure.measure(slow_first)
-    assert figures["access_ns"] == pytest.approx(0.8, abs=0.02)
+    assert figures["access_ns"] == pytest.approx(1.2, abs=0.02)
     for late_word in (0, 15):
-        columns = waveforms(access=0.6e-9)
+        columns = waveforms(access=1.0e-9)
         columns_slow = waveforms(access=1.4e-9)
         mixed = dict(columns)
         start, stop = 51.5e-9 + 3e-9 * late_word, 51.5e-9 + 3e-9 * (late_word + 1)
@@ -76,6 +83,24 @@ def test_slowest_read_sets_access_in_either_order():
         figures, missing = column_measure.measure(mixed)
         assert missing == []
         assert figures["access_ns"] == pytest.approx(1.4, abs=0.02)
+        assert figures["clock_to_dout_ns"] == pytest.approx(0.55, abs=0.02)
+
+
+def test_dout_before_the_sense_edge_fails():
+    with pytest.raises(ValueError):
+        column_measure.measure(waveforms(access=0.7e-9))
+
+
+def test_clock_missing_or_stopped_fails():
+    columns = waveforms()
+    del columns["v(clk)"]
+    with pytest.raises(ValueError):
+        column_measure.measure(columns)
+    columns = waveforms()
+    # the clock stops high after the writes
+    columns["v(clk)"] = [VDD if t > 50e-9 else level for t, level in zip(columns["time"], columns["v(clk)"])]
+    with pytest.raises(ValueError):
+        column_measure.measure(columns)
 
 
 def test_wrong_read_counts_and_loses_its_crossing():
@@ -116,6 +141,7 @@ def test_script_prints_figures(tmp_path):
     assert result.returncode == 0, result.stderr
     assert "errors = 0" in result.stdout
     assert "access_ns = " in result.stdout
+    assert "clock_to_dout_ns = " in result.stdout
 
 
 def test_script_fails_on_missing_crossing(tmp_path):
