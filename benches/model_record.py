@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """Read errors of the model against bitline split, outside CI.
 
-Each split runs as its own Icarus process, in which every read is a column of
-its own whose offset parameter is drawn here, with a seed of the split, from
-the offset_sigma row at tt of a sign-off run's values.csv. The Gaussian
-expectation beside each count is the share of offsets that would turn the
-achieved split over.
+Every read is a column of its own, whose offset parameter is drawn here, with a
+fixed seed, from the offset_sigma row at tt of a sign-off run's values.csv. The
+columns are compiled once, and each split runs them as its own Icarus process
+with its own seed for the data, so every split reads the same offsets. The
+Gaussian expectation beside each count is the share of offsets that would turn
+the achieved split over.
 """
 
 import argparse
@@ -57,18 +58,24 @@ def draw_offsets(sigma_mv, reads, seed):
 
 
 def offsets_file(offsets, sigma_mv, seed):
-    """READS and offset_of() for the record testbench."""
+    """READS and OFFSET_NV for the record testbench: the offsets in nV, 32 bits each, read 0 at the right."""
+    nanovolts = [round(offset * 1e9) for offset in offsets]
+    if any(abs(value) >= 2 ** 31 for value in nanovolts):
+        raise ValueError("an offset does not fit 32 bits of nanovolts")
+    words = [f"{'-' if value < 0 else ''}32'sd{abs(value)}" for value in reversed(nanovolts)]
     lines = [f"// written by benches/model_record.py: {len(offsets)} offsets, sigma {sigma_mv:.6g} mV, seed {seed}",
              f"localparam int READS = {len(offsets)};",
-             "",
-             "function automatic real offset_of(input int index);",
-             "    case (index)"]
-    lines += [f"        {index}: return {offset:.9e};" for index, offset in enumerate(offsets)]
-    lines += ["        default: return 0.0;", "    endcase", "endfunction"]
+             f"localparam logic [32 * READS - 1:0] OFFSET_NV = {{"]
+    lines += [f"    {', '.join(words[start:start + 8])}{',' if start + 8 < len(words) else ''}" for start in range(0, len(words), 8)]
+    lines += ["};"]
     return "\n".join(lines) + "\n"
 
 
-def run_split(root, params, folder, split_mv, sigma_mv, reads, seed):
+OFFSET_SEED = 1000
+
+
+def compile_record(root, params, folder, sigma_mv, reads, seed=OFFSET_SEED):
+    """The record testbench with one column a read, each with its own drawn offset."""
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "record_offsets.svh"), "w") as handle:
         handle.write(offsets_file(draw_offsets(sigma_mv, reads, seed), sigma_mv, seed))
@@ -77,10 +84,14 @@ def run_split(root, params, folder, split_mv, sigma_mv, reads, seed):
                                os.path.join(root, "tb/model_record_tb.sv"), os.path.join(root, "model/column.sv")],
                               capture_output=True, text=True, timeout=7200)
     if compiled.returncode != 0:
-        raise RuntimeError(f"split {split_mv} mV: iverilog: {compiled.stderr.strip()}")
+        raise RuntimeError(f"iverilog: {compiled.stderr.strip()}")
+    return program
+
+
+def run_split(program, folder, split_mv, reads, seed):
     result = subprocess.run(["vvp", "-n", program, f"+split_mv={split_mv}", f"+seed={seed}"],
                             capture_output=True, text=True, timeout=7200)
-    with open(os.path.join(folder, "model_record_tb.log"), "w") as handle:
+    with open(os.path.join(folder, f"split_{split_mv}.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
         raise RuntimeError(f"split {split_mv} mV: vvp exited with {result.returncode}")
@@ -103,9 +114,9 @@ def main(argv):
     try:
         sigma = offset_sigma(arguments.values)
         os.makedirs(arguments.out, exist_ok=True)
+        program = compile_record(root, arguments.params, arguments.out, sigma, arguments.reads)
         with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
-            runs = {split: pool.submit(run_split, root, arguments.params, os.path.join(arguments.out, f"split_{split}"),
-                                       split, sigma, arguments.reads, 1000 + index)
+            runs = {split: pool.submit(run_split, program, arguments.out, split, arguments.reads, 1000 + index)
                     for index, split in enumerate(SPLITS_MV)}
             results = {split: run.result() for split, run in runs.items()}
     except (OSError, ValueError, RuntimeError, subprocess.TimeoutExpired) as error:
@@ -113,8 +124,8 @@ def main(argv):
         return 1
 
     lines = [
-        f"Model read errors against bitline split, {arguments.reads} reads a split, offset sigma {sigma:.3g} mV "
-        f"(offset_sigma at tt in {arguments.values}), parameters from {arguments.params}.",
+        f"Model read errors against bitline split, {arguments.reads} columns read at every split, offset sigma "
+        f"{sigma:.3g} mV (offset_sigma at tt in {arguments.values}), parameters from {arguments.params}.",
         "",
         "| Split set (mV) | Split at SAE (mV) | Errors | Error rate | Gaussian expectation | Decided after 1 ns | Slowest decision (ps) |",
         "|---|---|---|---|---|---|---|",

@@ -110,16 +110,17 @@ module column #(
         real dv_bl, dv_blb;
         dv_bl = 0.0;
         dv_blb = 0.0;
-        for (int row = 0; row < 16; row++)
-            if (wl[row] === 1'b1) begin
-                if (stored[row]) dv_blb += IREAD / CBL * STEP * 1e-9;
-                else           dv_bl  += IREAD / CBL * STEP * 1e-9;
-                if (pre_b === 1'b1 && we === 1'b0) begin
-                    cell_on_bitlines = 1'b1;
-                    if (unknown(stored[row]))
-                        bitlines_known = 1'b0;
+        if (wl !== '0)
+            for (int row = 0; row < 16; row++)
+                if (wl[row] === 1'b1) begin
+                    if (stored[row]) dv_blb += IREAD / CBL * STEP * 1e-9;
+                    else           dv_bl  += IREAD / CBL * STEP * 1e-9;
+                    if (pre_b === 1'b1 && we === 1'b0) begin
+                        cell_on_bitlines = 1'b1;
+                        if (unknown(stored[row]))
+                            bitlines_known = 1'b0;
+                    end
                 end
-            end
 
         if (pre_b === 1'b0) begin
             bl  = vdd;

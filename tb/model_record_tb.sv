@@ -7,7 +7,7 @@ module model_record_tb;
 
     `include "column_params.svh"
 
-    // READS and offset_of(), drawn from the measured sigma
+    // READS and OFFSET_NV, drawn from the measured sigma
     `include "record_offsets.svh"
 
     logic [15:0]      wl = '0;
@@ -22,7 +22,7 @@ module model_record_tb;
     realtime          decided_at [READS];
 
     for (genvar index = 0; index < READS; index++) begin : columns
-        column #(.OFFSET(offset_of(index))) dut (
+        column #(.OFFSET(1e-9 * $signed(OFFSET_NV[32 * index +: 32]))) dut (
             .wl(wl), .pre_b(pre_b), .we(we), .din(data[index]), .pae(pae), .sae(sae), .rst_b(rst_b),
             .ibias(ibias), .vdd(vdd), .vdds(vdds), .dout(dout[index])
         );
@@ -45,19 +45,19 @@ module model_record_tb;
         for (int index = 0; index < READS; index++)
             data[index] = $random(seed);
 
-        #1.0 rst_b = 1'b1;
+        #0.1 rst_b = 1'b1;
 
         // each column writes its bit into word 0 with the tail off, so that the
         // preamplifier starts the read from rest
         pre_b = 1'b1;
         wl[0] = 1'b1;
         we = 1'b1;
-        #1.0;
+        #(TWRITE * 1e9 + 0.1);
         wl[0] = 1'b0;
         we = 1'b0;
         pre_b = 1'b0;
         pae = 1'b1;
-        #1.0;
+        #0.2;
 
         pre_b = 1'b1;
         wl[0] = 1'b1;

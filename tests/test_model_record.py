@@ -67,19 +67,26 @@ def test_offsets_follow_the_seed_and_sigma():
 
 
 def test_offsets_file_lists_every_offset():
-    text = model_record.offsets_file([1.5e-3, -2.25e-3], 5.0, 7)
+    text = model_record.offsets_file([1.5e-3, -2.25e-3, 7e-9], 5.0, 7)
     lines = text.splitlines()
-    assert "localparam int READS = 2;" in lines
-    assert "        0: return 1.500000000e-03;" in lines
-    assert "        1: return -2.250000000e-03;" in lines
+    assert "localparam int READS = 3;" in lines
+    # read 0 sits in the lowest 32 bits, at the right
+    assert "    32'sd7, -32'sd2250000, 32'sd1500000" in lines
+    with pytest.raises(ValueError):
+        model_record.offsets_file([3.0], 5.0, 7)
 
 
 def test_split_run_reads_every_column(tmp_path):
     root = os.path.join(os.path.dirname(__file__), "..")
-    found = model_record.run_split(root, os.path.join(root, "model", "typical"), str(tmp_path / "split"), 30, 5.0, 4, 3)
+    params = os.path.join(root, "model", "typical")
+    program = model_record.compile_record(root, params, str(tmp_path / "narrow"), 5.0, 4, 3)
+    found = model_record.run_split(program, str(tmp_path / "narrow"), 30, 4, 3)
     assert found["reads"] == 4
     assert found["errors"] == 0
     assert found["achieved_mv"] == pytest.approx(30, abs=2)
+    with pytest.raises(RuntimeError):
+        model_record.run_split(program, str(tmp_path / "narrow"), 30, 5, 3)
     # at a split far inside the offsets every read goes the offset's way
-    found = model_record.run_split(root, os.path.join(root, "model", "typical"), str(tmp_path / "tiny"), 1, 500.0, 6, 3)
+    program = model_record.compile_record(root, params, str(tmp_path / "wide"), 500.0, 6, 3)
+    found = model_record.run_split(program, str(tmp_path / "wide"), 1, 6, 3)
     assert 0 < found["errors"] < 6
