@@ -220,11 +220,119 @@ The diagram shows a read of word a taken at edge 0, followed by a write of d int
     SAE       _____________________/‾‾‾‾‾\_____________________
     DOUT      =======previous========X=========word a==========
 
-Word line to DOUT (read access) is 1.18 to 1.41 ns over the corners, so DOUT settles 0.18 to 0.41 ns after SAE reaches the column. From the clock the path is longer. At the slow corner SAE leaves the sequencer 0.42 ns after the edge (flow bench, slow Liberty), the column's control buffer adds about 0.11 ns and SAE to DOUT takes up to 0.40 ns (sense bench, ss_cold, extracted), so DOUT can settle 0.93 ns into cycle 2, too late for a flip-flop on the edge that ends it. DOUT must therefore be captured at the edge that ends the cycle after cycle 2, the fifth edge after the one that takes the read. It holds until the next read decides, no earlier than the sixth edge.
+Word line to DOUT (read access) is 1.18 to 1.41 ns over the corners. The column bench measures DOUT from the clock edge that starts cycle 2 with the sequencer as RTL in the cosimulation, whose controls reach the column about 0.1 ns after the edge (Interface timing). The routed sequencer raises SAE at its pin up to 0.85 ns after the edge at the slow Liberty corner, so at the slow corners DOUT is not settled by the edge that ends cycle 2. DOUT must therefore be captured at the edge that ends the cycle after cycle 2, the fifth edge after the one that takes the read. It holds until the next read decides, no earlier than the sixth edge.
 
 DIN is registered with every request, reads included, and must be 0 or 1 whenever REQ is high, because DIN_Q carries it to the column until the next request is taken.
 
-While RST_N is low the sequencer holds every control low, PRE_B and RST_B included. The bitlines are then precharged and DOUT is 0. RST_N is released through two flip-flops, so requests at the first two rising edges after its release are ignored and RST_B rises at the third. It clears the controls through one gate and the reset tree, which at the slow corner takes about 0.6 ns from the pin, so a reset that arrives late in a cycle may still let the next edge start its controls. A reset during an operation cuts it, and the word of a write cut in any of its cycles must be taken as unknown.
+While RST_N is low the sequencer holds every control low, PRE_B and RST_B included. The bitlines are then precharged and DOUT is 0. RST_N is released through two flip-flops, so requests at the first two rising edges after its release are ignored and RST_B rises at the third. It clears the registers straight through one gate and the reset tree. A fall of RST_N that meets its setup time below clears every register before the next edge. A later fall may let that edge start its controls before the clear cuts them. A reset during an operation cuts it, and the word of a write cut in any of its cycles must be taken as unknown.
+
+Interface timing
+~~~~~~~~~~~~~~~~
+
+The sequencer's port timing comes from the routed layout (run R7) at each Liberty corner, with the 5 % derate and the extraction scaled by 1.11 (slow) and 0.89 (fast). Times count from the clock's rising edge at CLK, which is driven by a sg13g2_buf_4. Each input is driven by a sg13g2_dfrbp_1 and each output loaded with 10 fF. The clock reaches the registers about 0.40 ns (slow) and 0.16 ns (fast) after CLK, so an input may change a little after the edge that takes it, which shows as a negative setup time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Input
+     - Setup, slow (ns)
+     - Hold, slow (ns)
+     - Setup, fast (ns)
+     - Hold, fast (ns)
+   * - REQ
+     - 0.184
+     - 0.149
+     - 0.070
+     - 0.054
+   * - WRITE
+     - -0.061
+     - 0.278
+     - -0.027
+     - 0.111
+   * - ADDR[3:0]
+     - 0.165
+     - 0.195
+     - 0.067
+     - 0.075
+   * - DIN
+     - -0.065
+     - 0.281
+     - -0.028
+     - 0.112
+   * - RST_N falling, before the edge that must find every register cleared
+     - 0.196
+     -
+     - 0.088
+     -
+
+RST_N rises with no timing requirement, because the synchroniser takes it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Output
+     - Clock to output, slow, min (ns)
+     - Slow, max (ns)
+     - Fast, min (ns)
+     - Fast, max (ns)
+   * - PRE_B
+     - 0.753
+     - 0.852
+     - 0.309
+     - 0.350
+   * - WL[15:0]
+     - 0.741
+     - 0.853
+     - 0.304
+     - 0.349
+   * - WE
+     - 0.745
+     - 0.840
+     - 0.306
+     - 0.346
+   * - DIN_Q
+     - 0.782
+     - 0.885
+     - 0.320
+     - 0.364
+   * - PAE
+     - 0.742
+     - 0.837
+     - 0.305
+     - 0.345
+   * - SAE
+     - 0.753
+     - 0.852
+     - 0.308
+     - 0.349
+   * - RST_B
+     - 0.744
+     - 0.841
+     - 0.305
+     - 0.346
+
+DOUT is measured by the column bench, in which the sequencer runs as RTL in Icarus. Its controls change 10 ps after the clock edge and reach the column through XSPICE bridges with 50 ps edges and a sg13g2_buf_4 each, so the figure holds the column's part of the path and not the routed sequencer's clock to SAE above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 10 10 10 10 10
+
+   * - Figure
+     - View, run
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - DOUT from the clock edge that starts cycle 2, slowest of the 16 reads (ns)
+     - extracted, R8
+     - 0.345
+     - 0.542
+     - 0.263
+     - 0.445
+     - 0.420
 
 Electrical characteristics
 --------------------------
@@ -324,7 +432,7 @@ Electrical characteristics
      - 5.9
      - 7.0
 
-Sense delay falls slowly with the bitline split, because the preamplifier saturates and the latch has a fixed integration time. The model follows the extracted core within 4.6 % from 20 to 200 mV (tt, 200 mV) and within 1.1 % at the 50 mV design point.
+Sense delay falls slowly with the bitline split, because the preamplifier saturates and the latch has a fixed integration time. The model follows the extracted core within 1.2 % at the 50 mV design point and within 6.1 % at 20 and 200 mV at every corner (R9), the worst at sf_cold with 200 mV.
 
 .. figure:: sense_delay_split.png
    :alt: sense delay against bitline split
@@ -631,13 +739,45 @@ The preamplifier output moves toward a hyperbolic tangent of the split with a fi
    \qquad I_{tail} = I_{tail,0} \frac{I_{BIAS}}{10\,\mu A},
    \qquad n = \frac{I_{tail,0} R_L}{2 V_T A_0}
 
-where V_T is kT/q at the corner temperature, A_0 the small-signal gain and V_os an input offset that a testbench may set. At the rising edge of SAE the sense latch takes v_p and decides after
+where V_T is kT/q at the corner temperature, A_0 the small-signal gain and V_os the input-referred offset, the module parameter OFFSET (0 V by default, one value for each instance). At the rising edge of SAE the sense latch takes v_p and decides after
 
 .. math::
 
    t_d = t_0 + \tau_l \ln\frac{V_{DDS}/2}{|v_p|}
 
 with t_d no shorter than t_0, which is the StrongARM stage's fixed integration time. DOUT follows the decision after t_out unless RST_B is low, and holds until the next decision. A cell takes DIN once its word line and WE have overlapped for t_write.
+
+Illegal states
+~~~~~~~~~~~~~~
+
+Where the column would give no defined result, the model drives DOUT or the stored word to X and prints a line that starts with "column warning:", the instance and the time. Timing checks warn in the same way and never stop the simulation. The controls are checked 0.5 ps after every change, so controls that switch at the same clock edge do not count as overlapping, and pulses shorter than that are not seen. Every word is X until it is written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - State
+     - Result
+   * - WL, PRE_B, WE, PAE, SAE or RST_B at X or Z
+     - The words under a word line that is high or unknown are X. The bitlines count as unknown until a precharge with every word line and WE low, so the next read gives X. SAE or RST_B unknown drives DOUT to X at once.
+   * - More than one word line high
+     - Their words are X, and so is the next read.
+   * - A word line high while PRE_B is low
+     - Its word is X, because no bench simulates a cell against bitlines held by the precharge devices, and so is the next read.
+   * - A write (word line and WE high) with DIN at X or Z
+     - The word is X.
+   * - Word line and WE overlapping for less than t_write (timing check)
+     - The word is X. DIN that changes during the overlap starts the write time again.
+   * - SAE rising while PAE is not high, or PAE falling before the latch decides
+     - DOUT is X.
+   * - IBIAS below half its nominal 10 uA while PAE is high
+     - Reads are X until five tau_p after IBIAS, PAE and the bitlines are legal again. The parameters were measured at 10 uA, and the tail follows IBIAS only near it.
+   * - SAE rising with no word line since the last precharge
+     - DOUT is X. The latch would decide on what is left of the last read in the preamplifier.
+   * - A read in the latch's decision window (timing check)
+     - DOUT is X.
+
+The decision window is taken from the latch law. It holds every latch input v_p whose decision t_0 + tau_l ln(V_DDS/2 / |v_p|) would end after SAE falls, and an input of exactly zero. With SAE high for one 1 ns cycle, as the sequencer drives it, the window is |v_p| below about 2e-29 V at tt, so in practice it catches SAE pulses shorter than the decision and a zero input. The model holds no noise, which would widen the window in silicon.
 
 Parameters
 ~~~~~~~~~~
@@ -815,6 +955,71 @@ The model testbench (tb/model_sense_tb.sv) lets a word line discharge the bitlin
 
 The model's read access holds the word line for one 1 ns cycle and raises SAE when it falls, as the sequencer does.
 
+A wrong preamplifier moves the sense delay little, because the delay is logarithmic in the latch input, so the model bench also compares the model's latch input with the transistors'. The transistors' latch input is PREP - PREN 50 ps before SAE crosses half supply in the sense deck, the instant at which the bench takes every latch input of its fit. The bench also runs the model and the sense deck at bitline splits of 20 and 200 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 10 10 10 10 10
+
+   * - Figure
+     - View, run
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - Latch input at SAE, 50 mV split, either polarity (mV)
+     - model, R9
+     - 118.8
+     - 141.8
+     - 104.4
+     - 125.7
+     - 131.6
+   * - Latch input at SAE, BL high / BLB high (mV)
+     - extracted, R9
+     - 121.4 / 120.7
+     - 146.1 / 143.7
+     - 103.3 / 103.3
+     - 130.0 / 129.1
+     - 133.7 / 130.7
+   * - Model latch input against the transistors, worse polarity (%), limit 10
+     - R9
+     - 2.10
+     - 2.94
+     - 1.03
+     - 3.29
+     - 1.63
+   * - Sense delay, 20 mV split, model / extracted (ps)
+     - R9
+     - 107.1 / 106.7
+     - 168.6 / 168.4
+     - 90.5 / 91.4
+     - 154.0 / 153.8
+     - 127.6 / 127.8
+   * - Model against transistors, 20 mV split (%), limit 15
+     - R9
+     - 0.39
+     - 0.11
+     - 0.90
+     - 0.09
+     - 0.17
+   * - Sense delay, 200 mV split, model / extracted (ps)
+     - R9
+     - 84.2 / 88.3
+     - 135.3 / 141.4
+     - 69.1 / 70.2
+     - 119.2 / 126.9
+     - 99.7 / 105.0
+   * - Model against transistors, 200 mV split (%), limit 15
+     - R9
+     - 4.64
+     - 4.28
+     - 1.62
+     - 6.04
+     - 4.99
+
+The limits of 10 % on the latch input and 15 % at 20 and 200 mV are rows of the project. The 15 % is the specification's limit on the agreement at 50 mV, held at the ends of the range of splits.
+
 Read errors against bitline split
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -928,6 +1133,10 @@ The sequencer is checked in Icarus, which no process corner moves. The logic and
      - tb/sequencer_tb.sv, DIN changed right after the accepting edge
      - 0
      - 0, CI
+   * - Cases in which the model misses an illegal state (logic.x_case_failures)
+     - tb/model_x_tb.sv, the model alone: 49 checks of DOUT, stored words and warnings under illegal controls and short timing, and two legal reads (Model, Illegal states)
+     - 0
+     - 0 of 51, R10
 
 In the CI run the logic testbench checked 290 of 301 reads against the reference memory. The others were cut by a reset or by the end of the run. DOUT moved at most 244.3 ps after the edge that raised SAE (model, tt).
 
@@ -935,23 +1144,46 @@ The sequencer also goes through the kit's stock OpenROAD flow by flow/run.sh at 
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 20 30
+   :widths: 44 20 18 18
 
-   * - Figure
+   * - Figure (R7)
      - Limit
-     - Result, CI
+     - Slow
+     - Fast
    * - Routing, DRC and antenna markers (flow.violations)
      - 0, specification
      - 0
-   * - Worse of setup and hold slack, slow corner (ns)
+     -
+   * - Worst slack of every check (flow.slow_slack_ns, flow.fast_slack_ns)
      - 0 or more, specification
-     - 0.017 (setup 0.017, hold 0.174)
-   * - Worse of setup and hold slack, fast corner (ns)
-     - 0 or more, specification
-     - 0.117 (setup 0.313, hold 0.117)
+     - 0.009
+     - 0.119
+   * - Setup slack, registers and outputs (ns)
+     -
+     - 0.036
+     - 0.308
+   * - Hold slack, registers and outputs (ns)
+     -
+     - 0.170
+     - 0.119
+   * - Recovery slack, release of the clears (ns)
+     -
+     - 0.009
+     - 0.588
+   * - Removal slack (ns)
+     -
+     - 0.762
+     - 0.310
+   * - Reset assertion slack (flow.slow_reset_assert_ns, flow.fast_reset_assert_ns)
+     - 0 or more
+     - 0.024
+     - 0.380
    * - Cells, area
      -
-     - 155 cells, 3400 um2
+     - 156 cells, 3427 um2
+     -
+
+The worst slack at the slow corner is the recovery check of the release, from the synchroniser's second stage through the reset gate to the word-line registers. The reset assertion check holds a fall of RST_N, 0.36 ns after the clock at most, to the next clock edge at every register whose clear it drives (a setup data check between each register's clock and clear pins, set in flow/sequencer.sdc, which the flow repairs against). A clear that RST_N reaches only through another register's clear, as when the sequencer is cleared through its synchroniser alone, is timed with OpenSTA's preset and clear arcs enabled. That slip gives -0.276 ns at the slow corner (R7 on a patched copy).
 
 The kit's DRC deck also reports 15 global density markers, which are printed apart and not counted, because density is met by the fill of the whole chip.
 
@@ -1033,5 +1265,17 @@ Runs
      - ``signoff sim signoff/column.toml cell latch --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 3 --out build/plots/blocks``
      - schematic
    * - R6
-     - ``make model-record OFFSET_VALUES=build/plots/offset/spec/values.csv JOBS=4``: 5000 reads a split, 13 splits, about 13 minutes on 4 cores
+     - ``make model-record OFFSET_VALUES=build/offset-tt/spec/values.csv JOBS=2``: 5000 columns read at each of 13 splits, with the offset sigma of ``signoff sim signoff/column.toml offset --samples 30 --corner tt --out build/offset-tt``
      - model
+   * - R7
+     - ``signoff sim signoff/column.toml flow``
+     - routed sequencer
+   * - R8
+     - ``signoff sim signoff/column.toml column --corner tt,ss_cold,ff_hot,sf_cold,fs_hot``
+     - extracted
+   * - R9
+     - ``signoff sim signoff/column.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot``
+     - model fitted to the extracted core, and the extracted core
+   * - R10
+     - ``signoff sim signoff/column.toml logic``
+     - model and sequencer in Icarus
