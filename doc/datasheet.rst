@@ -1023,86 +1023,112 @@ The limits of 10 % on the latch input and 15 % at 20 and 200 mV are rows of the 
 Read errors against bitline split
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Run R6 reads the model 5000 times at each split with the tt parameters of model/typical. Each read is a column of its own, whose input-referred offset is drawn from a normal distribution with the offset sigma of run P4 at tt (5.58 mV, extracted). The word line closes once the split is reached, which the model's 1 ps step rounds up to a multiple of 1.58 mV, and SAE rises 1 ns later. Every error is an offset larger than the split and of the other sign, and the counts follow the Gaussian expectation, reads times Q(split / sigma). No read decided later than 1 ns after SAE.
+Run R6 reads 5000 instances of the model at each split with the tt parameters of model/typical. Each instance is a column of its own, whose OFFSET is drawn once from a normal distribution with the offset sigma at tt of the run named under R6 (5.58 mV, extracted), and each split gives every column a new random word. The word line closes once the split is reached, which the model's 1 ps step rounds up to a multiple of 1.58 mV, and SAE rises 1 ns later. Every error is an offset larger than the split and of the other sign, and the counts follow the Gaussian expectation, reads times Q(split / sigma). No read decided later than 1 ns after SAE.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 15 15 15 15
+   :widths: 15 17 13 13 14 14 14
 
-   * - Split at SAE (mV)
+   * - Split set (mV)
+     - Split at SAE (mV)
      - Reads
      - Errors
      - Error rate
      - Gaussian expectation
      - Slowest decision (ps)
-   * - 1.58
+   * - 1
+     - 1.58
      - 5000
-     - 1926
-     - 0.385
-     - 1943
-     - 245
-   * - 3.16
-     - 10000
-     - 2825
-     - 0.283
-     - 2858
-     - 247
-   * - 4.73
+     - 1955
+     - 0.3910
+     - 1943.2
+     - 263.9
+   * - 2
+     - 3.16
      - 5000
-     - 1015
-     - 0.203
-     - 990
-     - 243
-   * - 6.31
-     - 10000
-     - 1265
-     - 0.127
-     - 1289
-     - 244
-   * - 9.47
+     - 1416
+     - 0.2832
+     - 1428.9
+     - 260.6
+   * - 3
+     - 3.16
      - 5000
-     - 230
-     - 0.046
-     - 224
-     - 242
-   * - 11.05
+     - 1407
+     - 0.2814
+     - 1428.9
+     - 238.1
+   * - 4
+     - 4.73
      - 5000
-     - 112
-     - 0.022
-     - 119
-     - 227
-   * - 12.62
+     - 1055
+     - 0.2110
+     - 990.2
+     - 262.9
+   * - 5
+     - 6.31
      - 5000
-     - 65
-     - 0.013
-     - 59
-     - 233
-   * - 15.78
+     - 670
+     - 0.1340
+     - 644.6
+     - 250.1
+   * - 6
+     - 6.31
      - 5000
-     - 9
-     - 0.0018
+     - 661
+     - 0.1322
+     - 644.6
+     - 283.6
+   * - 8
+     - 9.47
+     - 5000
+     - 236
+     - 0.0472
+     - 224.1
+     - 226.2
+   * - 10
+     - 11.05
+     - 5000
+     - 124
+     - 0.0248
+     - 119.2
+     - 213.7
+   * - 12
+     - 12.62
+     - 5000
+     - 68
+     - 0.0136
+     - 59.1
+     - 230.4
+   * - 15
+     - 15.78
+     - 5000
+     - 10
+     - 0.0020
      - 11.7
-     - 208
-   * - 20.52
+     - 213.0
+   * - 20
+     - 20.52
      - 5000
      - 1
      - 0.0002
      - 0.6
-     - 181
-   * - 25.25
+     - 172.6
+   * - 25
+     - 25.25
      - 5000
      - 0
-     - 0
+     - 0.0000
      - 0.0
-     - 122
-   * - 31.56
+     - 128.7
+   * - 30
+     - 31.56
      - 5000
      - 0
-     - 0
+     - 0.0000
      - 0.0
-     - 116
+     - 116.3
 
-The set splits of 2 and 3 mV, and of 5 and 6 mV, end on the same step and are merged above. The record holds no noise, since the model has none, so it shows the offset alone. In a read of the column the word line stays up for its whole 1 ns cycle, and the low bitline falls at 1.58 mV/ps at tt (IREAD over CBL), so it is fully discharged, far beyond the last row.
+The set splits of 2 and 3 mV, and of 5 and 6 mV, end on the same step and read the same columns with other words. The record holds no noise, since the model has none, so it shows the offset alone. In a read of the column the word line stays up for its whole 1 ns cycle, and the low bitline falls at 1.58 mV/ps at tt (IREAD over CBL), so it is fully discharged, far beyond the last row.
 
 Sequencer
 ---------
@@ -1265,7 +1291,7 @@ Runs
      - ``signoff sim signoff/column.toml cell latch --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 3 --out build/plots/blocks``
      - schematic
    * - R6
-     - ``make model-record OFFSET_VALUES=build/offset-tt/spec/values.csv JOBS=2``: 5000 columns read at each of 13 splits, with the offset sigma of ``signoff sim signoff/column.toml offset --samples 30 --corner tt --out build/offset-tt``
+     - ``make model-record OFFSET_VALUES=build/offset-tt/spec/values.csv JOBS=2``: 5000 columns read at each of 13 splits, about 20 minutes on 2 cores, with the offset sigma of ``signoff sim signoff/column.toml offset --samples 30 --corner tt --out build/offset-tt``
      - model
    * - R7
      - ``signoff sim signoff/column.toml flow``
