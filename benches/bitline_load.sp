@@ -25,4 +25,9 @@ xprecharge BL BLB VDD VDD precharge
 xwrite BL BLB VSS VSS VDD VSS write_driver
 cwire_bl BL VSS 5f
 cwire_blb BLB VSS 5f
+
+* far tier: in the macro's second tier of cores the bitlines run on over the
+* near tier's core, so every column carries that line's load
+cfar_bl BL VSS 4.45f
+cfar_blb BLB VSS 4.45f
 .ends bitline_load

@@ -24,9 +24,15 @@ acontrol [dpre_b dwe ddin dpae dsae drst_b dwl15 dwl14 dwl13 dwl12 dwl11 dwl10 d
 xbuf_pre_b pre_b apre_b vdl 0 sg13g2_buf_4
 xbuf_we we awe vdl 0 sg13g2_buf_4
 xbuf_din din adin vdl 0 sg13g2_buf_4
-xbuf_pae pae apae vdl 0 sg13g2_buf_4
-xbuf_sae sae asae vdl 0 sg13g2_buf_4
-xbuf_rst_b rst_b arst_b vdl 0 sg13g2_buf_4
+xbuf_pae pae_drive apae vdl 0 sg13g2_buf_4
+xbuf_sae sae_drive asae vdl 0 sg13g2_buf_4
+xbuf_rst_b rst_b_drive arst_b vdl 0 sg13g2_buf_4
+
+* enable pins of the sensing blocks
+* The charge each enable draws into the column is counted in the sense energy.
+vpae_pin pae_drive pae 0
+vsae_pin sae_drive sae 0
+vrst_b_pin rst_b_drive rst_b 0
 xbuf_wl0 wl0 awl0 vdl 0 sg13g2_buf_4
 xbuf_wl1 wl1 awl1 vdl 0 sg13g2_buf_4
 xbuf_wl2 wl2 awl2 vdl 0 sg13g2_buf_4
@@ -77,13 +83,13 @@ cload dout 0 10f
 .ic v(xdut.bl)={vdd} v(xdut.blb)={vdd}
 
 .control
-save v(vdd) v(clk) v(dout) v(xdut.bl) v(xdut.blb) i(vsense)
+save v(vdd) v(clk) v(dout) v(xdut.bl) v(xdut.blb) i(vsense) i(vpae_pin) i(vsae_pin) i(vrst_b_pin)
 + v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
 + v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
 tran 5p 103n
 set wr_singlescale
 set wr_vecnames
-wrdata column.dat v(vdd) v(clk) v(dout) v(xdut.bl) v(xdut.blb) i(vsense)
+wrdata column.dat v(vdd) v(clk) v(dout) v(xdut.bl) v(xdut.blb) i(vsense) i(vpae_pin) i(vsae_pin) i(vrst_b_pin)
 + v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
 + v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
 .endc

@@ -15,6 +15,7 @@ import sys
 
 WORDS = 16
 PRECHARGE_LEAD = 100e-12
+ENABLE_PINS = ("i(vpae_pin)", "i(vsae_pin)", "i(vrst_b_pin)")
 
 
 def expected_bit(word):
@@ -129,6 +130,11 @@ def measure(columns):
     begin, end = read_rise[0] - period, read_rise[-1] + 2 * period
     current = column(columns, "i(vsense)")
     energy = -supply * integral(time, current, begin, end) / WORDS
+
+    # an enable line takes its charge from the supply only while it flows into the pin
+    for pin in ENABLE_PINS:
+        into = [max(value, 0.0) for value in column(columns, pin)]
+        energy += supply * integral(time, into, begin, end) / WORDS
 
     bl, blb = column(columns, "v(xdut.bl)"), column(columns, "v(xdut.blb)")
     # word-line coupling lifts both bitlines as it rises, so the restore is judged just before

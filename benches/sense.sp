@@ -22,9 +22,13 @@ vbl_source bl_source 0 pwl(0 {vdd} 3.5n {vdd} 3.6n {vdd-split})
 vblb_source blb_source 0 pwl(0 {vdd-split} 3.5n {vdd-split} 3.6n {vdd})
 
 * gates open 300 ps before each sae edge, so the bitlines have settled when it rises
-vgate gate_in 0 pwl(0 {vdd} 1.8n {vdd} 1.85n 0 3.6n 0 3.65n {vdd} 5.3n {vdd} 5.35n 0)
-vgate_b gate_b_in 0 pwl(0 0 1.8n 0 1.85n {vdd} 3.6n {vdd} 3.65n 0 5.3n 0 5.35n {vdd})
-vsae sae_in 0 pwl(0 0 2.1n 0 2.15n {vdd} 3.5n {vdd} 3.55n 0 5.6n 0 5.65n {vdd} 7.0n {vdd} 7.05n 0)
+* The second decision comes 4 ns after the first one's reset. The preamplifier
+* gates, kicked while isolated, return through the isolation switches and the
+* bench gates with a time constant near 0.6 ns, which precharge shortens in
+* the column.
+vgate gate_in 0 pwl(0 {vdd} 1.8n {vdd} 1.85n 0 3.6n 0 3.65n {vdd} 7.3n {vdd} 7.35n 0)
+vgate_b gate_b_in 0 pwl(0 0 1.8n 0 1.85n {vdd} 3.6n {vdd} 3.65n 0 7.3n 0 7.35n {vdd})
+vsae sae_in 0 pwl(0 0 2.1n 0 2.15n {vdd} 3.5n {vdd} 3.55n 0 7.6n 0 7.65n {vdd} 9.0n {vdd} 9.05n 0)
 vrst rst_b_in 0 pwl(0 0 0.3n 0 0.35n {vdd})
 xbuf_gate gate gate_in vdl 0 sg13g2_buf_4
 xbuf_gate_b gate_b gate_b_in vdl 0 sg13g2_buf_4
@@ -53,7 +57,7 @@ cdout dout 0 10f
 
 .control
 save v(vdd) v(sae) v(outp) v(outn) v(bl) v(blb) v(bl_source) v(blb_source) v(dout)
-tran 2p 7.5n
+tran 2p 9.5n
 set wr_singlescale
 set wr_vecnames
 wrdata sense.dat v(vdd) v(sae) v(outp) v(outn) v(bl) v(blb) v(bl_source) v(blb_source) v(dout)

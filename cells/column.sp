@@ -33,4 +33,9 @@ cwire_bl BL VSS 5f
 cwire_blb BLB VSS 5f
 cwire_setb SETB VSS 2f
 cwire_clrb CLRB VSS 2f
+
+* far tier: in the macro's second tier of cores the bitlines run on over the
+* near tier's core, so every column carries that line's load
+cfar_bl BL VSS 4.45f
+cfar_blb BLB VSS 4.45f
 .ends column

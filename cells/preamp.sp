@@ -1,14 +1,22 @@
 .subckt preamp INP INN OUTP OUTN VBN PAE VDD VSS
 
 * input pair
-xa1 OUTN INP CS VSS sg13_lv_nmos w=3.6u l=0.18u ng=1 ; w/l 20 holds weak inversion, area set by offset and bitline load
-xa2 OUTN INP CS VSS sg13_lv_nmos w=3.6u l=0.18u ng=1 ; four a side average the length mismatch
-xa3 OUTN INP CS VSS sg13_lv_nmos w=3.6u l=0.18u ng=1
-xa4 OUTN INP CS VSS sg13_lv_nmos w=3.6u l=0.18u ng=1
-xb1 OUTP INN CS VSS sg13_lv_nmos w=3.6u l=0.18u ng=1
-xb2 OUTP INN CS VSS sg13_lv_nmos w=3.6u l=0.18u ng=1
-xb3 OUTP INN CS VSS sg13_lv_nmos w=3.6u l=0.18u ng=1
-xb4 OUTP INN CS VSS sg13_lv_nmos w=3.6u l=0.18u ng=1
+xa1 OUTN INP CS VSS sg13_lv_nmos w=1.8u l=0.18u ng=1 ; w/l 10 a finger holds weak inversion at 10 uA a side
+xa2 OUTN INP CS VSS sg13_lv_nmos w=1.8u l=0.18u ng=1 ; eight a side average the kit's length mismatch of each finger
+xa3 OUTN INP CS VSS sg13_lv_nmos w=1.8u l=0.18u ng=1 ; narrow fingers keep vgs, so the pair stays saturated at fs_hot
+xa4 OUTN INP CS VSS sg13_lv_nmos w=1.8u l=0.18u ng=1
+xa5 OUTN INP CS VSS sg13_lv_nmos w=1.8u l=0.18u ng=1
+xa6 OUTN INP CS VSS sg13_lv_nmos w=1.8u l=0.18u ng=1
+xa7 OUTN INP CS VSS sg13_lv_nmos w=1.8u l=0.18u ng=1
+xa8 OUTN INP CS VSS sg13_lv_nmos w=1.8u l=0.18u ng=1
+xb1 OUTP INN CS VSS sg13_lv_nmos w=1.8u l=0.18u ng=1
+xb2 OUTP INN CS VSS sg13_lv_nmos w=1.8u l=0.18u ng=1
+xb3 OUTP INN CS VSS sg13_lv_nmos w=1.8u l=0.18u ng=1
+xb4 OUTP INN CS VSS sg13_lv_nmos w=1.8u l=0.18u ng=1
+xb5 OUTP INN CS VSS sg13_lv_nmos w=1.8u l=0.18u ng=1
+xb6 OUTP INN CS VSS sg13_lv_nmos w=1.8u l=0.18u ng=1
+xb7 OUTP INN CS VSS sg13_lv_nmos w=1.8u l=0.18u ng=1
+xb8 OUTP INN CS VSS sg13_lv_nmos w=1.8u l=0.18u ng=1
 
 * triode loads
 xlp OUTP VSS VDD VDD sg13_lv_pmos w=1.33u l=1u ng=1 ; about 10 kohm at tt, long l narrows the fs to ff spread

@@ -1,6 +1,7 @@
-* sense core: bias, preamplifier and sense latch, the drawn cell
+* sense core: bias, bitline isolation, preamplifier and sense latch, the drawn cell
 .subckt sense_core INP INN IBIAS PAE SAE OUTP OUTN VDD VSS
 xbias IBIAS VBN VDD VSS bias
-xpre INP INN PREP PREN VBN PAE VDD VSS preamp
-xlatch PREP PREN SAE OUTP OUTN VDD VSS sense_latch
+xiso INP INN PAIRP PAIRN SAE SAED VDD VSS isolation
+xpre PAIRP PAIRN PREP PREN VBN PAE VDD VSS preamp
+xlatch PREP PREN SAED OUTP OUTN VDD VSS sense_latch
 .ends sense_core

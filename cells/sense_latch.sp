@@ -9,16 +9,21 @@
 xtail1 tail SAE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xtail2 tail SAE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
-* input pair, 4u/0.15u a side in four fingers
-* 0.6 um2 a side for offset, high w/l for integration gain.
-xinp1 drainp INP tail VSS sg13_lv_nmos w=1u l=0.15u ng=1
-xinp2 drainp INP tail VSS sg13_lv_nmos w=1u l=0.15u ng=1
-xinp3 drainp INP tail VSS sg13_lv_nmos w=1u l=0.15u ng=1
-xinp4 drainp INP tail VSS sg13_lv_nmos w=1u l=0.15u ng=1
-xinn1 drainn INN tail VSS sg13_lv_nmos w=1u l=0.15u ng=1
-xinn2 drainn INN tail VSS sg13_lv_nmos w=1u l=0.15u ng=1
-xinn3 drainn INN tail VSS sg13_lv_nmos w=1u l=0.15u ng=1
-xinn4 drainn INN tail VSS sg13_lv_nmos w=1u l=0.15u ng=1
+* input pair, 9u/0.15u a side in six fingers
+* Over twice the area of the first cut for offset. The bitlines are cut off
+* before the latch fires, so its larger kick no longer reaches them.
+xinp1 drainp INP tail VSS sg13_lv_nmos w=1.5u l=0.15u ng=1
+xinp2 drainp INP tail VSS sg13_lv_nmos w=1.5u l=0.15u ng=1
+xinp3 drainp INP tail VSS sg13_lv_nmos w=1.5u l=0.15u ng=1
+xinp4 drainp INP tail VSS sg13_lv_nmos w=1.5u l=0.15u ng=1
+xinp5 drainp INP tail VSS sg13_lv_nmos w=1.5u l=0.15u ng=1
+xinp6 drainp INP tail VSS sg13_lv_nmos w=1.5u l=0.15u ng=1
+xinn1 drainn INN tail VSS sg13_lv_nmos w=1.5u l=0.15u ng=1
+xinn2 drainn INN tail VSS sg13_lv_nmos w=1.5u l=0.15u ng=1
+xinn3 drainn INN tail VSS sg13_lv_nmos w=1.5u l=0.15u ng=1
+xinn4 drainn INN tail VSS sg13_lv_nmos w=1.5u l=0.15u ng=1
+xinn5 drainn INN tail VSS sg13_lv_nmos w=1.5u l=0.15u ng=1
+xinn6 drainn INN tail VSS sg13_lv_nmos w=1.5u l=0.15u ng=1
 
 * cross-coupled pair, 4u/0.2u a device in four fingers
 * The cross-coupled devices are large and above minimum length because their

@@ -17,12 +17,17 @@ STEP = 10e-12
 CLOCK_LEAD = 0.15e-9
 
 
-def waveforms(access=1.2e-9, wrong=(), late=(), current=-20e-6, bl_low=0.0):
+def waveforms(access=1.2e-9, wrong=(), late=(), current=-20e-6, bl_low=0.0, enable=None):
     """Sixteen writes then sixteen reads, 3 ns an operation, read k's word line at 51.5 + 3k ns,
     0.15 ns after the clock edge that starts cycle 1, so cycle 2 starts 0.85 ns after it."""
     count = int(100e-9 / STEP) + 1
     time = [i * STEP for i in range(count)]
     columns = {"time": time, "v(vdd)": [VDD] * count, "i(vsense)": [current] * count}
+    for pin in column_measure.ENABLE_PINS:
+        columns[pin] = [0.0] * count
+    if enable:
+        pin, level = enable
+        columns[pin] = [level] * count
     columns["v(clk)"] = [VDD if (t + CLOCK_LEAD - 1.5e-9) % 1e-9 < 0.5e-9 else 0.0 for t in time]
 
     def pulse(start, width):
@@ -121,6 +126,22 @@ def test_energy_sign_follows_supply_current():
     assert figures["energy_fj"] == pytest.approx(144.0, rel=0.02)
     figures, _ = column_measure.measure(waveforms(current=+40e-6))
     assert figures["energy_fj"] == pytest.approx(-144.0, rel=0.02)
+
+
+def test_enable_charge_adds_only_while_flowing_into_the_pin():
+    # 10 uA into SAE at 1.2 V over one 3 ns read adds 36 fJ to the 72 fJ of the sense supply
+    figures, _ = column_measure.measure(waveforms(enable=("i(vsae_pin)", 10e-6)))
+    assert figures["energy_fj"] == pytest.approx(108.0, rel=0.02)
+    # current out of a pin returns charge to ground, not to the supply
+    figures, _ = column_measure.measure(waveforms(enable=("i(vpae_pin)", -10e-6)))
+    assert figures["energy_fj"] == pytest.approx(72.0, rel=0.02)
+
+
+def test_missing_enable_current_fails():
+    columns = waveforms()
+    del columns["i(vrst_b_pin)"]
+    with pytest.raises(ValueError):
+        column_measure.measure(columns)
 
 
 def test_missing_waveform_fails(tmp_path):
