@@ -46,10 +46,12 @@ xpn3 OUTP OUTN VDD VDD sg13_lv_pmos w=1u l=0.2u ng=1
 xpn4 OUTP OUTN VDD VDD sg13_lv_pmos w=1u l=0.2u ng=1
 
 * reset to vdd
-xrop OUTP SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-xron OUTN SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-xrdp drainp SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-xrdn drainn SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+* Small, because the reset has a whole cycle. The slower reset edge also kicks
+* the preamplifier outputs less and draws less energy.
+xrop OUTP SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+xron OUTN SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+xrdp drainp SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+xrdn drainn SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * antenna diodes on the input and cross-coupled gates, kit minimum
 * The inputs reach the preamplifier's drains and the cross-coupled gates the

@@ -16,17 +16,19 @@ xmirror_in mirror mirror vdm vdm sg13_lv_pmos w=2u l=2u
 xmirror_out ibias mirror vdds vdds sg13_lv_pmos w=2u l=2u
 
 * bitlines from 1 kOhm sources, one split for each sense enable pulse:
-* +low, -low, +high, -high, each set 1.5 ns ahead of sense enable
-vbl_source bl_source 0 pwl(0 {vdd} 2.5n {vdd} 2.55n {vdd-split_low} 4.5n {vdd-split_low} 4.55n {vdd}
-+ 8.5n {vdd} 8.55n {vdd-split_high} 10.5n {vdd-split_high} 10.55n {vdd})
-vblb_source blb_source 0 pwl(0 {vdd-split_low} 2.5n {vdd-split_low} 2.55n {vdd}
-+ 4.5n {vdd} 4.55n {vdd-split_high} 8.5n {vdd-split_high} 8.55n {vdd})
+* +low, -low, +high, -high, each set 1.55 ns ahead of sense enable
+vbl_source bl_source 0 pwl(0 {vdd} 4.5n {vdd} 4.55n {vdd-split_low} 8.5n {vdd-split_low} 8.55n {vdd}
++ 12.5n {vdd} 12.55n {vdd-split_high})
+vblb_source blb_source 0 pwl(0 {vdd-split_low} 4.5n {vdd-split_low} 4.55n {vdd}
++ 8.5n {vdd} 8.55n {vdd-split_high} 12.5n {vdd-split_high} 12.55n {vdd})
 rbl bl_source bl 1k
 rblb blb_source blb 1k
 
-* sense enable at 2, 4, 6 and 8 ns plus 0.1 ns, 1.2 ns high
-vsae sae_in 0 pwl(0 0 2.1n 0 2.15n {vdd} 3.3n {vdd} 3.35n 0 4.1n 0 4.15n {vdd} 5.3n {vdd} 5.35n 0
-+ 8.1n 0 8.15n {vdd} 9.3n {vdd} 9.35n 0 10.1n 0 10.15n {vdd} 11.3n {vdd} 11.35n 0)
+* sense enable every 4 ns from 2.1 ns, 1.2 ns high
+* The latch's reset kicks the preamplifier outputs above the supply, and they
+* take about 2 ns to return, so the pulses are 4 ns apart.
+vsae sae_in 0 pwl(0 0 2.1n 0 2.15n {vdd} 3.3n {vdd} 3.35n 0 6.1n 0 6.15n {vdd} 7.3n {vdd} 7.35n 0
++ 10.1n 0 10.15n {vdd} 11.3n {vdd} 11.35n 0 14.1n 0 14.15n {vdd} 15.3n {vdd} 15.35n 0)
 vrst rst_b_in 0 pwl(0 0 0.3n 0 0.35n {vdd})
 xbuf_sae sae sae_in vdl 0 sg13g2_buf_4
 xbuf_pae pae vdl vdl 0 sg13g2_buf_4
@@ -41,7 +43,7 @@ cdout dout 0 10f
 .control
 set num_threads=1
 save v(vdds) v(sae) v(xcore.prep) v(xcore.pren) v(outp) v(outn) v(dout)
-tran 2p 12n
+tran 2p 16n
 set wr_singlescale
 set wr_vecnames
 wrdata latch.dat v(vdds) v(sae) v(xcore.prep) v(xcore.pren) v(outp) v(outn) v(dout)
