@@ -1,4 +1,5 @@
-"""Sense core layout: bias, preamplifier and sense latch with the kit's PCells.
+"""Sense core layout: bias, bitline isolation, preamplifier and sense latch with
+the kit's PCells.
 
 Writes build/gds/sense_core.gds and prints the cell's width and height.
 Run as: klayout -zz -r layout/sense_core.py (make gds).
@@ -9,19 +10,37 @@ import klayout.db as db
 
 # device sizes per instance: width and length in um, fingers
 SIZES = {
-    "pair": (3.6, 0.18, 1),
+    "pair": (1.8, 0.18, 1),
     "load": (1.33, 1.0, 1),
     "tail": (2.0, 1.0, 1),
     "diode": (2.0, 1.0, 1),
     "switch": (2.0, 0.13, 1),
     "latch_tail": (2.0, 0.13, 2),
-    "latch_input": (4.0, 0.15, 4),
+    "latch_input": (9.0, 0.15, 6),
     "latch_cross": (4.0, 0.2, 4),
     "reset": (0.6, 0.13, 1),
     "antenna": (0.48, 0.48, 1),
+    "isolation": (0.3, 0.13, 1),
+    "isolation_dummy": (0.15, 0.13, 1),
+    "first_n": (0.3, 0.13, 1),
+    "first_p": (0.6, 0.13, 1),
+    "iso_n": (0.3, 0.13, 1),
+    "iso_p": (0.6, 0.13, 1),
+    "pass_n": (0.3, 0.13, 1),
+    "pass_p": (0.6, 0.13, 1),
+    "isob_n": (0.3, 0.13, 1),
+    "isob_p": (0.6, 0.13, 1),
+    "hold_n": (0.15, 0.13, 1),
+    "hold_p": (0.15, 0.13, 1),
+    "enable_n": (0.6, 0.13, 2),
+    "enable_p": (1.2, 0.13, 2),
+    "saed_n": (1.0, 0.13, 2),
+    "saed_p": (2.0, 0.13, 2),
 }
 
 WIDTH = 6.2
+# gap between the two rows of a split finger, where the poly of both rows meets
+ROW_GAP = 0.36
 OUT = "build/gds/sense_core.gds"
 
 layout = db.Layout()
@@ -50,15 +69,28 @@ def vline(name, x, y1, y2, width):
     box(name, x - width / 2, y1, x + width / 2, y2)
 
 
+def route(name, points, width):
+    """Straight segments through the points, each extended by half the width so
+    that the corners are square."""
+    half = width / 2
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        box(name, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
 def pin(metal, text, x, y):
     box(metal + "pin", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
     top.shapes(layer[metal + "text"]).insert(db.DText(text, x, y))
 
 
-def contact(x, y):
+def contact(x, y, narrow=False):
+    """Poly pad with its contact; narrow keeps the metal1 to the contact's width,
+    for pads that sit close beside a source or drain column."""
     box("poly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
     box("cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    box("m1", x - 0.13, y - 0.13, x + 0.13, y + 0.13)
+    if narrow:
+        box("m1", x - 0.08, y - 0.13, x + 0.08, y + 0.13)
+    else:
+        box("m1", x - 0.13, y - 0.13, x + 0.13, y + 0.13)
 
 
 def around(name, x, y, half_x, half_y):
@@ -96,12 +128,13 @@ def um(value):
     return f"{round(value, 4):g}u"
 
 
-def pitch(length):
-    return length + 0.38
+def pitch(length, width=1.0):
+    # the kit draws fingers under 0.3 um as dog bones with wider contact heads
+    return length + (0.44 if width < 0.3 else 0.38)
 
 
-def span(length, fingers):
-    return 0.3 + fingers * pitch(length)
+def span(length, fingers, width=1.0):
+    return 0.3 + fingers * pitch(length, width)
 
 
 def finger(name):
@@ -127,8 +160,22 @@ def mos(kind, name, fingers, x, y):
     """Active lower left at (x, y); returns the source and drain columns and the gate spans."""
     width, length = finger(name)
     place(kind, {"w": um(width * fingers), "l": um(length), "ng": str(fingers)}, x, y)
-    columns = [x + 0.15 + i * pitch(length) for i in range(fingers + 1)]
-    return columns, [(x + 0.19, x + 0.19 + length) for x in columns[:-1]]
+    step = pitch(length, width)
+    offset = 0.22 if width < 0.3 else 0.19
+    columns = [x + 0.15 + i * step for i in range(fingers + 1)]
+    return columns, [(x + offset, x + offset + length) for x in columns[:-1]]
+
+
+def double_row(kind, name, fingers, x, y):
+    """The same fingers twice, one row above the other, with the gates running on
+    across the gap and the columns joined in metal1: each finger is two devices
+    of the schematic."""
+    width, _ = finger(name)
+    columns, gates = mos(kind, name, fingers, x, y)
+    mos(kind, name, fingers, x, y + width + ROW_GAP)
+    for column in columns:
+        vline("m1", column, y + width - 0.1, y + width + ROW_GAP + 0.1, 0.16)
+    return columns, gates
 
 
 def unit(width, length, x, y):
@@ -288,10 +335,10 @@ for sign in (-1, 1):
         reset_columns = reset_columns[::-1]
     drain = reset_columns[0]
 
-    # reset gates to SAE, sources to the rail
-    # The SAE line stops short of the centre so that the common-source lines
-    # cross no SAE metal on their way up.
-    hline("m2", drain - sign * 0.3, c + sign * c, sae_y, 0.3)
+    # reset gates to SAED, sources to the rail
+    # The SAED line stops short of the centre so that the common-source lines
+    # cross no SAED metal on their way up.
+    hline("m2", drain - sign * 0.3, c + sign * (c - 0.5), sae_y, 0.3)
     gate_bar(reset_gates, reset_y, sae_y)
     box("poly", drain, sae_y - 0.15, reset_columns[1], sae_y + 0.15)
     contact(drain, sae_y)
@@ -354,46 +401,44 @@ hline("m1", c - jump - 0.08, c + jump, far_y, 0.16)
 pin("m2", "OUTN", c + jump + 0.4, far_y)
 pin("m2", "OUTP", c + 0.4, near_y)
 
-# latch input pair, A B B A | B A A B
-# Two islands of four fingers, the right one the mirror of the left with the
-# inputs swapped: the pattern is common-centroid, each input has one edge finger
-# in each island, and each drain has two island ends and one inner column.
+# latch input pair, A B B A A B in two rows
+# Six fingers, each drawn as two rows of the same gate, the pattern the mirror
+# of itself with the inputs swapped. Each input has one end finger and a pair
+# of inner ones, and each drain one end column and one inner column.
 input_w, input_l = finger("latch_input")
-island = span(input_l, 4)
-island_gap = 0.56
+island = span(input_l, 6)
 input_y = drain_y + 0.69
-input_top = input_y + input_w
-west, west_gates = mos("nmos", "latch_input", 4, c - island_gap / 2 - island, input_y)
-east, east_gates = mos("nmos", "latch_input", 4, c + island_gap / 2, input_y)
-input_gates = west_gates + east_gates
+input_top = input_y + 2 * input_w + ROW_GAP
+drains, input_gates = double_row("nmos", "latch_input", 6, c - island / 2, input_y)
+sources = drains[1::2]
+pattern = "ABBAAB"
 
-# island ends down to their own drain bar, the inner drains cross over in the row
+# island ends down to their own drain bar, the inner drains cross over in the rows
 # Each crossing track has a source strap on one side and the other drain on the
 # other, and the straps shield the gate tracks above from both drains. The
 # latch inputs see the drains and the tail through a few aF only, which is
 # what keeps the systematic offset down.
-for x in (west[0], west[4], east[0], east[4]):
+for x in (drains[0], drains[6]):
     vline("m1", x, drain_y, input_y, 0.16)
-source_low = input_y - 0.05
-cross_low = source_low + 0.5
-cross_high = cross_low + 0.5
-source_high = cross_high + 0.5
-for (x1, x2), y in (((west[2], east[0]), cross_low), ((east[2], west[4]), cross_high)):
+source_low = input_y + 0.3
+cross_low = source_low + 0.9
+cross_high = cross_low + 0.9
+source_high = cross_high + 0.9
+for (x1, x2), y in (((drains[2], drains[6]), cross_low), ((drains[4], drains[0]), cross_high)):
     via1(x1, y)
     via1(x2, y)
     hline("m2", x1, x2, y, 0.2)
 for y in (source_low, source_high):
-    for x in (west[1], west[3], east[1], east[3], c):
+    for x in sources:
         via1(x, y)
-    hline("m2", west[1], east[3], y, 0.2)
-vline("m1", c, source_low, source_high, 0.16)
+    hline("m2", drains[0] - 0.1, drains[6] + 0.1, y, 0.2)
 
 # Every gate is contacted and its metal1 runs up to the far track, so both
 # inputs carry the same metal1; A lands on the near track, B on the far one.
 # A third source strap above the far track gives B the neighbour that the
 # second one gives A.
-input_pad = source_high + 0.47
-input_near = source_high + 0.5
+input_pad = input_top + 0.33
+input_near = input_pad + 0.03
 input_far = input_near + 0.5
 tail_top = input_far + 0.5
 pair_pitch = pitch(SIZES["pair"][1])
@@ -403,30 +448,34 @@ for j, gate in enumerate(input_gates):
     box("poly", gate[0], input_top, gate[1], input_pad)
     contact(x, input_pad)
     vline("m1", x, input_pad, input_far, 0.26)
-    via1(x, input_near if "ABBABAAB"[j] == "A" else input_far)
-for j in (0, 7):
+    via1(x, input_near if pattern[j] == "A" else input_far)
+for j in (0, 5):
     x = middle(input_gates[j])
     vline("m1", x, input_far, input_far + 0.4, 0.26)
     antenna_diode("dantenna", x - 0.24, input_far + 0.335)
-hline("m2", middle(input_gates[0]), middle(input_gates[6]), input_near, 0.29)
-hline("m2", middle(input_gates[1]), middle(input_gates[7]), input_far, 0.29)
+hline("m2", middle(input_gates[0]), middle(input_gates[4]), input_near, 0.29)
+hline("m2", middle(input_gates[1]), middle(input_gates[5]), input_far, 0.29)
 via2(latch_inputs["A"], input_near)
 via2(latch_inputs["B"], input_far)
-hline("m2", west[1], east[3], tail_top, 0.2)
-via1(c, tail_top)
-for x in (west[1], west[3], east[1], east[3]):
-    around("m2", x, tail_top, 0.145, 0.145)
+hline("m2", drains[0] - 0.1, drains[6] + 0.1, tail_top, 0.2)
+
+# the tail node climbs on metal3 over the gate tracks, since the gate
+# contacts leave no room for metal1 on the centre line
+via2(c, source_high)
+via2(c, tail_top)
 
 tail_w, tail_l = finger("latch_tail")
 tail_y = tail_top + 0.34
 tail_columns, tail_gates = mos("nmos", "latch_tail", 2, c - span(tail_l, 2) / 2, tail_y)
-vline("m1", c, source_high, tail_y, 0.16)
+stack(c, tail_y + 0.3)
+vline("m3", c, source_high, tail_y + 0.3, 0.2)
 sae_bar = tail_y + tail_w + 0.35
 gate_bar(tail_gates, tail_y + tail_w, sae_bar)
 
-# SAE climbs on two mirrored lines near the cell edges, clear of the output
-# crossover on the centre line, and reaches the tail gates on poly, which
-# passes far below the metal3 of the common source and the latch inputs
+# SAED comes down from the timing chain on two mirrored lines near the cell
+# edges, clear of the output crossover on the centre line, and reaches the tail
+# gates on poly, which passes far below the metal3 of the common source and the
+# latch inputs
 sae_x = 0.78
 hline("poly", sae_x, mirror(sae_x), sae_bar, 0.2)
 for x in (sae_x, mirror(sae_x)):
@@ -438,37 +487,40 @@ ptap(sae_bar + 0.6)
 for x in (tail_columns[0], tail_columns[2]):
     vline("m1", x, tail_y + tail_w, vss_rails[-1], 0.16)
 
-# cs around the latch to the tail units, joined on metal3 above the SAE poly
+# cs around the latch to the tail units, joined on metal3 above the SAED poly
 rail = vss_rails[-1]
 hline("m3", c - 0.6, c + 0.6, rail, 0.3)
 for x in (c - 0.6, c + 0.6):
     vline("m3", x, cs_y, rail + 0.15, 0.2)
 
 # preamplifier pair, A B B A over B A A B
+# Every finger is split into two rows, so each quarter of the quad holds two
+# instances of the schematic's eight a side.
 pair_w, pair_l = finger("pair")
+pair_h = 2 * pair_w + ROW_GAP
 row_span = span(pair_l, 4)
 row2 = rail + 1.92
-row1 = row2 + pair_w + 0.54
-pair_top = row1 + pair_w
-columns2, gates2 = mos("nmos", "pair", 4, c - row_span / 2, row2)
-columns1, gates1 = mos("nmos", "pair", 4, c - row_span / 2, row1)
+row1 = row2 + pair_h + 0.54
+pair_top = row1 + pair_h
+columns2, gates2 = double_row("nmos", "pair", 4, c - row_span / 2, row2)
+columns1, gates1 = double_row("nmos", "pair", 4, c - row_span / 2, row1)
 centres = [middle(gate) for gate in gates1]
 prep_x, inp_x, cs_col, inn_x, pren_x = columns1
-step = pair_w / 4
+step = pair_h / 4
 straps = (
-    (row1 + pair_w / 2 - step, [columns1[0], columns1[4]], pren_x, prep_x, pren_x),
-    (row1 + pair_w / 2 + step, [columns1[2]], prep_x, prep_x, cs_col),
-    (row2 + pair_w / 2 + step, [columns2[0], columns2[4]], prep_x, prep_x, pren_x),
-    (row2 + pair_w / 2 - step, [columns2[2]], pren_x, cs_col, pren_x),
-    (row1 + pair_w / 2, [columns1[1], columns1[3]], cs_col, inp_x, inn_x),
-    (row2 + pair_w / 2, [columns2[1], columns2[3]], cs_col, inp_x, inn_x),
+    (row1 + pair_h / 2 - step, [columns1[0], columns1[4]], pren_x, prep_x, pren_x),
+    (row1 + pair_h / 2 + step, [columns1[2]], prep_x, prep_x, cs_col),
+    (row2 + pair_h / 2 + step, [columns2[0], columns2[4]], prep_x, prep_x, pren_x),
+    (row2 + pair_h / 2 - step, [columns2[2]], pren_x, cs_col, pren_x),
+    (row1 + pair_h / 2, [columns1[1], columns1[3]], cs_col, inp_x, inn_x),
+    (row2 + pair_h / 2, [columns2[1], columns2[3]], cs_col, inp_x, inn_x),
 )
 for y, vias, up, x1, x2 in straps:
     hline("m2", x1, x2, y, 0.29)
     for x in vias:
         via1(x, y)
     via2(up, y)
-vline("m3", cs_col, rail, row1 + pair_w / 2, 0.2)
+vline("m3", cs_col, rail, row1 + pair_h / 2, 0.2)
 
 # pair gates, outer fingers to the far track and inner ones to the near track
 for gates, edge, direction, near_x, far_x in ((gates1, pair_top, 1, inn_x, inp_x), (gates2, row2, -1, inp_x, inn_x)):
@@ -482,9 +534,9 @@ for gates, edge, direction, near_x, far_x in ((gates1, pair_top, 1, inn_x, inp_x
         vline("m1", centres[j], pad, track, 0.26)
         via1(centres[j], track)
 
-        # above the quad an outer finger of INP and an inner one of INN run on
-        # to their diodes, which stand mirrored under the bitlines in the
-        # loads' well
+        # above the quad an outer finger of PAIRP and an inner one of PAIRN
+        # run on to their diodes, which stand mirrored under the gate lines in
+        # the loads' well
         if direction > 0 and j in (0, 2):
             vline("m1", centres[j], track, pair_top + 2.14, 0.26)
             antenna_diode("dpantenna", (inp_x if j == 0 else inn_x) - 0.24, pair_top + 1.66)
@@ -493,7 +545,7 @@ for gates, edge, direction, near_x, far_x in ((gates1, pair_top, 1, inn_x, inp_x
     via2(far_x, far)
     via2(near_x, near)
     if direction < 0:
-        bitline_bottom = {"INP": near, "INN": far}
+        gate_bottom = {"PAIRP": near, "PAIRN": far}
 
 box("nwell", inp_x - 0.55, pair_top + 1.35, inn_x + 0.55, pair_top + 2.45)
 box("psd", inp_x - 0.64, pair_top + 1.48, inn_x + 0.64, pair_top + 2.84)
@@ -503,7 +555,7 @@ dummy_span = span(pair_l, 1)
 rail = pair_top + 0.33 + 0.99 + 0.62
 for x in (c - row_span / 2 - 0.21 - dummy_span, c + row_span / 2 + 0.21):
     for y in (row2, row1):
-        _, gates = mos("nmos", "pair", 1, x, y)
+        _, gates = double_row("nmos", "pair", 1, x, y)
     for y1, y2 in ((row2 - 0.33, row2), (row1 - 0.54, row1), (pair_top, pair_top + 0.33)):
         box("poly", gates[0][0], y1, gates[0][1], y2)
     contact(middle(gates[0]), row2 - 0.33)
@@ -533,10 +585,213 @@ for x in (prep_x, pren_x):
 ntap(load_y + load_w + 1.24)
 box("nwell", 0, rail + 0.45, WIDTH, vdd_rails[-1] + 0.74)
 
-# bitlines from the top edge
+# timing chain of the isolation switches, three cells a side
+# SAE comes in on the left, where the first inverter, the pass gate and the
+# ISOB inverter make ISO and ISOB; the hold pair, the enable inverter and the
+# SAED driver stand on the right. ISO and ISOB reach the right side only
+# through the switch gates, so no chain wiring crosses the pair gate lines.
+y0 = vdd_rails[-1]
+ptap(y0 + 1.3)
+y6 = y0 + 1.85
+y5 = y6 + 1.8
+ntap(y5 + 1.95)
+y4 = y5 + 2.9
+y3 = y4 + 1.8
+ptap(y3 + 0.85)
+y2 = y3 + 1.4
+y1 = y2 + 1.5
+box("nwell", 0, y5 - 0.5, WIDTH, y4 + 1.0)
+right = WIDTH - 0.4
+
+
+def chain_gates(gates, low, high):
+    for x1, x2 in gates:
+        box("poly", x1, low, x2, high)
+
+
+# pass gate: its gates tie to the rails, so its two devices share no gate
+pass_x = 0.62
+pass_columns, pass_gates = mos("nmos", "pass_n", 1, pass_x, y6)
+mos("pmos", "pass_p", 1, pass_x, y5)
+sae_lane = pass_columns[0]
+pass_link = pass_columns[1]
+pass_gate = middle(pass_gates[0])
+tie_low = y6 + 0.3 + 0.35
+tie_high = y5 - 0.35
+box("poly", pass_gates[0][0], y6 + 0.3, pass_gates[0][1], tie_low)
+box("poly", pass_gates[0][0], tie_high, pass_gates[0][1], y5)
+contact(pass_gate, tie_low, narrow=True)
+contact(pass_gate, tie_high, narrow=True)
+vdd_lane = 2.2
+hline("m1", pass_gate - 0.08, vdd_lane, tie_low, 0.16)
+via1(vdd_lane, tie_low)
+vline("m2", vdd_lane, tie_low, vdd_rails[-1], 0.2)
+via1(vdd_lane, vdd_rails[-1])
+hline("m1", vss_x, pass_gate + 0.08, tie_high, 0.16)
+stack(vss_x, tie_high)
+for x in (sae_lane, pass_link):
+    via1(x, y6 + 0.15)
+    via1(x, y5 + 0.3)
+    vline("m2", x, y6 + 0.15, y5 + 0.3, 0.2)
+pass_lane = 1.74
+pass_y = (tie_low + tie_high) / 2
+
+# saed driver
+saed_columns, saed_gates = mos("nmos", "saed_n", 2, right - span(0.13, 2), y6)
+mos("pmos", "saed_p", 2, right - span(0.13, 2), y5)
+chain_gates(saed_gates, y6 + 0.5, y5)
+enable_pad = tie_high
+gate_bar(saed_gates, enable_pad, enable_pad)
+contact(saed_columns[1], enable_pad)
+via1(saed_columns[1], enable_pad)
+vline("m1", saed_columns[1], y6 + 0.5, vss_rails[-2], 0.16)
+vline("m1", saed_columns[1], y5 + 1.0, vdd_rails[-1], 0.16)
+saed_join = y6 + 0.8
+for x in (saed_columns[0], saed_columns[2]):
+    vline("m1", x, y6 + 0.5, y5, 0.16)
+    via1(x, saed_join)
+hline("m2", saed_columns[0], saed_columns[2], saed_join, 0.2)
+via2(mirror(sae_x), saed_join)
+
+# first and ISO inverters, sharing their supply column
+first_columns, first_gates = mos("pmos", "first_p", 2, 0.4, y4)
+mos("nmos", "first_n", 2, 0.4, y3)
+chain_gates(first_gates, y4 + 0.6, y3)
+iso_column, supply_column, first_column = first_columns
+sae_pad = y4 + 0.6 + 0.35
+first_pad = y3 - 0.35
+contact(first_column - 0.37, sae_pad, narrow=True)
+via1(first_column - 0.37, sae_pad, narrow=True)
+box("m1", iso_column + 0.27, sae_pad - 0.145, first_column - 0.265, sae_pad + 0.145)
+contact(iso_column + 0.37, first_pad, narrow=True)
+hline("m1", iso_column + 0.37 - 0.08, first_column, first_pad, 0.16)
+for x in (iso_column, first_column):
+    vline("m1", x, y4 + 0.6, y3, 0.16)
+vline("m1", supply_column, vdd_rails[-1], y4, 0.16)
+vline("m1", supply_column, y3 + 0.3, vss_rails[-1], 0.16)
+hline("m2", 0, first_column - 0.37, sae_pad, 0.2)
+route("m2", [(sae_lane, y6 + 0.15), (sae_lane, sae_pad)], 0.2)
+sae_pin_y = sae_pad
+
+# enable inverter
+enable_columns, enable_gates = mos("pmos", "enable_p", 2, right - span(0.13, 2), y4)
+mos("nmos", "enable_n", 2, right - span(0.13, 2), y3)
+chain_gates(enable_gates, y4 + 0.6, y3)
+iso_bar = first_pad
+gate_bar(enable_gates, iso_bar, iso_bar)
+contact(enable_columns[1], iso_bar)
+via1(enable_columns[1], iso_bar)
+vline("m1", enable_columns[1], vdd_rails[-1], y4, 0.16)
+vline("m1", enable_columns[1], y3 + 0.3, vss_rails[-1], 0.16)
+enable_join = sae_pad
+for x in (enable_columns[0], enable_columns[2]):
+    vline("m1", x, y4 + 0.6, y3, 0.16)
+    via1(x, enable_join)
+hline("m2", enable_columns[0], enable_columns[2], enable_join, 0.2)
+vline("m2", enable_columns[1], enable_pad, enable_join, 0.2)
+
+# ISOB inverter
+isob_columns, isob_gates = mos("nmos", "isob_n", 1, 0.9, y2)
+mos("pmos", "isob_p", 1, 0.9, y1)
+chain_gates(isob_gates, y2 + 0.3, y1)
+isob_source, isob_column = isob_columns
+pass_pad = y2 + 0.3 + 0.35
+contact(isob_column - 0.38, pass_pad, narrow=True)
+via1(isob_column - 0.38, pass_pad, narrow=True)
+box("m1", isob_column - 0.86, pass_pad - 0.145, isob_column - 0.275, pass_pad + 0.145)
+route("m2", [(pass_link, pass_y), (pass_lane, pass_y), (pass_lane, pass_pad), (isob_column - 0.38, pass_pad)], 0.2)
+vline("m1", isob_column, y2 + 0.3, y1, 0.16)
+vline("m1", isob_source, vss_rails[-1], y2, 0.16)
+
+# hold pair
+hold_columns, hold_gates = mos("nmos", "hold_n", 2, right - span(0.13, 2, 0.15), y2)
+mos("pmos", "hold_p", 2, right - span(0.13, 2, 0.15), y1)
+chain_gates(hold_gates, y2 + 0.3, y1)
+isob_hold, hold_supply, iso_hold = hold_columns
+iso_pad = pass_pad
+isob_pad = y1 - 0.35
+contact(middle(hold_gates[0]) + 0.105, iso_pad, narrow=True)
+via1(middle(hold_gates[0]) + 0.105, iso_pad, narrow=True)
+box("m1", middle(hold_gates[0]), iso_pad - 0.145, middle(hold_gates[0]) + 0.455, iso_pad + 0.145)
+contact(middle(hold_gates[1]) - 0.1, isob_pad, narrow=True)
+hline("m1", isob_hold, middle(hold_gates[1]) - 0.1 + 0.08, isob_pad, 0.16)
+# the kit's dog-bone heads keep their metal1 0.02 um inside the active
+for x in (isob_hold, iso_hold):
+    vline("m1", x, y2 + 0.2, y1 + 0.1, 0.16)
+vline("m1", hold_supply, vss_rails[-1], y2 + 0.1, 0.16)
+via1(iso_hold, iso_pad)
+route("m2", [(middle(hold_gates[0]) + 0.105, iso_pad), (iso_hold, iso_pad), (iso_hold, iso_bar), (enable_columns[1], iso_bar)], 0.2)
+
+# isolation switches, each a column of dummy, switch and dummy on one diffusion
+# The kit's devices stand on their side with their contact heads overlapping, so
+# that the bitline dummy shares its inner head with the switch's bitline side
+# and the gate-side dummy its head with the switch's other side. The three
+# gate lines run straight across both columns, so both switches and all four
+# dummies hang on the same ISO and ISOB poly, with mirrored pads at both ends.
+column_y = y1 + 0.6 + 0.3
+columns = {"PAIRP": inp_x, "PAIRN": inn_x}
+dummy_w, dummy_l = finger("isolation_dummy")
+switch_w, switch_l = finger("isolation")
+gate_side = column_y + 0.15
+gate_shared = column_y + 0.72
+line_shared = column_y + 1.23
+line_side = column_y + 1.8
+levels = {"dummy": column_y + 0.435, "switch": column_y + 0.975, "bitline_dummy": column_y + 1.515}
+for x in columns.values():
+    dummy = {"w": um(dummy_w), "l": um(dummy_l), "ng": "1"}
+    switch = {"w": um(switch_w), "l": um(switch_l), "ng": "1"}
+    place("pmos", dummy, x + 0.15, column_y, 90)
+    place("pmos", switch, x + 0.15, column_y + 0.57, 90)
+    place("pmos", dummy, x + 0.15, column_y + 1.08, 90)
+    for y1_, y2_ in ((gate_side, gate_shared), (line_shared, line_side)):
+        via1(x, y1_)
+        via1(x, y2_)
+        vline("m2", x, y1_, y2_, 0.2)
+for y in levels.values():
+    hline("poly", inp_x, inn_x, y, 0.13)
+iso_x = inp_x - 0.54
+isob_x = inp_x - 1.09
+for sign in (-1, 1):
+    pad_x = c + sign * (c - iso_x)
+    joint_x = c + sign * (c - isob_x)
+    hline("poly", pad_x, inp_x if sign < 0 else inn_x, levels["switch"], 0.13)
+    contact(pad_x, levels["switch"])
+    via1(pad_x, levels["switch"])
+    for name in ("dummy", "bitline_dummy"):
+        hline("poly", joint_x - sign * 0.1, inp_x if sign < 0 else inn_x, levels[name], 0.13)
+    route("poly", [(joint_x, levels["dummy"]), (joint_x, levels["bitline_dummy"])], 0.2)
+    contact(joint_x, levels["dummy"])
+
+# ISO and ISOB out to the pads
+iso_lane = iso_column + 0.17
+via1(iso_column, y3 + 0.15)
+route("m2", [(iso_column, y3 + 0.15), (iso_lane, y3 + 0.15), (iso_lane, levels["switch"]), (iso_x, levels["switch"])], 0.2)
+route("m1", [(isob_column, y1 + 0.6), (isob_column, levels["dummy"]), (isob_x, levels["dummy"])], 0.16)
+box("m1", isob_x, levels["dummy"] - 0.13, isob_column + 0.08, levels["dummy"] + 0.13)
+hold_lane = middle(hold_gates[0]) + 0.105
+route("m2", [(hold_lane, iso_pad), (hold_lane, levels["switch"]), (mirror(iso_x), levels["switch"])], 0.2)
+route("m1", [(isob_hold, y1 + 0.2), (isob_hold, levels["dummy"]), (mirror(isob_x), levels["dummy"])], 0.16)
+box("m1", isob_hold - 0.08, levels["dummy"] - 0.13, mirror(isob_x), levels["dummy"] + 0.13)
+top_rail = column_y + 2.9
+vline("m1", isob_source, y1 + 0.6, top_rail, 0.16)
+# the hold pair's supply steps aside from the ISOB pad on its way up
+route("m1", [(hold_supply, y1 + 0.2), (hold_supply, y1 + 0.6), (hold_supply + 0.3, y1 + 0.6), (hold_supply + 0.3, top_rail)], 0.16)
+ntap(top_rail)
+box("psd", 0.6, y1 - 0.3, WIDTH - 0.6, column_y + 2.05)
+box("nwell", 0, y1 - 0.5, WIDTH, vdd_rails[-1] + 0.74)
+
+# SAED down both edges to the latch, the left line only as the mirror of the right
+vline("m3", sae_x, sae_bar, y0 + 0.5, 0.2)
+vline("m3", mirror(sae_x), sae_bar, saed_join, 0.2)
+
+# pair gate lines from the quad up to the switch columns, bitlines from the top edge
 height = vdd_rails[-1] + 0.74
-for x, name in ((inp_x, "INP"), (inn_x, "INN")):
-    vline("m3", x, bitline_bottom[name], height, 0.2)
+for name, x in columns.items():
+    via2(x, gate_side)
+    vline("m3", x, gate_bottom[name], gate_side, 0.2)
+for name, x in (("INP", inp_x), ("INN", inn_x)):
+    via2(x, line_side)
+    vline("m3", x, line_side, height, 0.2)
     pin("m3", name, x, height - 0.2)
 
 # supply straps at the cell edges
@@ -550,7 +805,7 @@ pin("m1", "VSS", 1.0, vss_rails[0])
 pin("m1", "VDD", 1.0, vdd_rails[-1])
 pin("m2", "PAE", 0.2, pae_y)
 pin("m2", "IBIAS", 0.2, ibias_y)
-pin("m2", "SAE", 0.2, sae_y)
+pin("m2", "SAE", 0.2, sae_pin_y)
 
 size = top.dbbox()
 print(f"sense_core: {size.width():.2f} x {size.height():.2f} um")
