@@ -58,6 +58,7 @@ c = WIDTH / 2
 
 
 def box(name, x1, y1, x2, y2):
+    x1, y1, x2, y2 = (round(value * 200) / 200 for value in (x1, y1, x2, y2))
     top.shapes(layer[name]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
@@ -420,10 +421,12 @@ pattern = "ABBAAB"
 # what keeps the systematic offset down.
 for x in (drains[0], drains[6]):
     vline("m1", x, drain_y, input_y, 0.16)
+# the upper source strap keeps the same distance below the near track as the
+# third strap above the far one
 source_low = input_y + 0.3
-cross_low = source_low + 0.9
-cross_high = cross_low + 0.9
-source_high = cross_high + 0.9
+source_high = input_top - 0.14
+cross_low = source_low + (source_high - source_low) / 3
+cross_high = source_high - (source_high - source_low) / 3
 for (x1, x2), y in (((drains[2], drains[6]), cross_low), ((drains[4], drains[0]), cross_high)):
     via1(x1, y)
     via1(x2, y)
@@ -626,7 +629,6 @@ vdd_lane = 2.2
 hline("m1", pass_gate - 0.08, vdd_lane, tie_low, 0.16)
 via1(vdd_lane, tie_low)
 vline("m2", vdd_lane, tie_low, vdd_rails[-1], 0.2)
-via1(vdd_lane, vdd_rails[-1])
 hline("m1", vss_x, pass_gate + 0.08, tie_high, 0.16)
 stack(vss_x, tie_high)
 for x in (sae_lane, pass_link):
@@ -768,8 +770,8 @@ via1(iso_column, y3 + 0.15)
 route("m2", [(iso_column, y3 + 0.15), (iso_lane, y3 + 0.15), (iso_lane, levels["switch"]), (iso_x, levels["switch"])], 0.2)
 route("m1", [(isob_column, y1 + 0.6), (isob_column, levels["dummy"]), (isob_x, levels["dummy"])], 0.16)
 box("m1", isob_x, levels["dummy"] - 0.13, isob_column + 0.08, levels["dummy"] + 0.13)
-hold_lane = middle(hold_gates[0]) + 0.105
-route("m2", [(hold_lane, iso_pad), (hold_lane, levels["switch"]), (mirror(iso_x), levels["switch"])], 0.2)
+hold_lane = mirror(iso_lane)
+route("m2", [(iso_hold, iso_pad), (hold_lane, iso_pad), (hold_lane, levels["switch"]), (mirror(iso_x), levels["switch"])], 0.2)
 route("m1", [(isob_hold, y1 + 0.2), (isob_hold, levels["dummy"]), (mirror(isob_x), levels["dummy"])], 0.16)
 box("m1", isob_hold - 0.08, levels["dummy"] - 0.13, mirror(isob_x), levels["dummy"] + 0.13)
 top_rail = column_y + 2.9
@@ -780,9 +782,31 @@ ntap(top_rail)
 box("psd", 0.6, y1 - 0.3, WIDTH - 0.6, column_y + 2.05)
 box("nwell", 0, y1 - 0.5, WIDTH, vdd_rails[-1] + 0.74)
 
-# SAED down both edges to the latch, the left line only as the mirror of the right
-vline("m3", sae_x, sae_bar, y0 + 0.5, 0.2)
-vline("m3", mirror(sae_x), sae_bar, saed_join, 0.2)
+# metal3 plates over the cells on both sides, the left one on VSS and the
+# right one on VDD through the edge straps
+# The pass gate and the first inverter switch while the switches still
+# conduct, and 0.05 fF from their lanes to one pair gate line alone made most
+# of the drawn core's systematic offset before the plates were added.
+plate_low = saed_join + 0.4
+plate_high = pass_pad + 0.3
+for sign, strap in ((-1, vss_x), (1, vdd_x)):
+    inner = c + sign * (c - pass_lane - 0.2)
+    outer = c + sign * (c - 0.95)
+    box("m3", inner, plate_low, outer, plate_high)
+    box("m3", strap, plate_low + 0.5, outer, plate_low + 0.8)
+
+# SAED down both edges to the latch
+# The left line ends where the right one meets the driver, so that both run
+# the same length beside the pair gate lines.
+for x in (sae_x, mirror(sae_x)):
+    vline("m3", x, sae_bar, saed_join, 0.2)
+
+# a VDD metal2 plate under the pair gate lines through the chain band, so that
+# no chain node sees them from below or beside
+box("m2", vdd_lane - 0.1, y0, mirror(vdd_lane - 0.1), column_y - 0.21)
+for x in columns.values():
+    for y in (y0, vdd_rails[-2]):
+        via1(x, y)
 
 # pair gate lines from the quad up to the switch columns, bitlines from the top edge
 height = vdd_rails[-1] + 0.74
