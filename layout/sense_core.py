@@ -639,8 +639,9 @@ pass_lane = 1.74
 pass_y = (tie_low + tie_high) / 2
 
 # saed driver
-saed_columns, saed_gates = mos("nmos", "saed_n", 2, right - span(0.13, 2), y6)
-mos("pmos", "saed_p", 2, right - span(0.13, 2), y5)
+saed_x = right - span(finger("saed_n")[1], 2)
+saed_columns, saed_gates = mos("nmos", "saed_n", 2, saed_x, y6)
+mos("pmos", "saed_p", 2, saed_x, y5)
 chain_gates(saed_gates, y6 + 0.5, y5)
 enable_pad = tie_high
 gate_bar(saed_gates, enable_pad, enable_pad)
@@ -656,6 +657,8 @@ hline("m2", saed_columns[0], saed_columns[2], saed_join, 0.2)
 via2(mirror(sae_x), saed_join)
 
 # first and ISO inverters, sharing their supply column
+# One PCell of two fingers draws both devices, so they must keep one size.
+assert SIZES["first_n"] == SIZES["iso_n"] and SIZES["first_p"] == SIZES["iso_p"]
 first_columns, first_gates = mos("pmos", "first_p", 2, 0.4, y4)
 mos("nmos", "first_n", 2, 0.4, y3)
 chain_gates(first_gates, y4 + 0.6, y3)
@@ -676,8 +679,9 @@ route("m2", [(sae_lane, y6 + 0.15), (sae_lane, sae_pad)], 0.2)
 sae_pin_y = sae_pad
 
 # enable inverter
-enable_columns, enable_gates = mos("pmos", "enable_p", 2, right - span(0.13, 2), y4)
-mos("nmos", "enable_n", 2, right - span(0.13, 2), y3)
+enable_x = right - span(finger("enable_p")[1], 2)
+enable_columns, enable_gates = mos("pmos", "enable_p", 2, enable_x, y4)
+mos("nmos", "enable_n", 2, enable_x, y3)
 chain_gates(enable_gates, y4 + 0.6, y3)
 iso_bar = first_pad
 gate_bar(enable_gates, iso_bar, iso_bar)
@@ -706,8 +710,10 @@ vline("m1", isob_column, y2 + 0.3, y1, 0.16)
 vline("m1", isob_source, vss_rails[-1], y2, 0.16)
 
 # hold pair
-hold_columns, hold_gates = mos("nmos", "hold_n", 2, right - span(0.13, 2, 0.15), y2)
-mos("pmos", "hold_p", 2, right - span(0.13, 2, 0.15), y1)
+hold_width, hold_length = finger("hold_n")
+hold_x = right - span(hold_length, 2, hold_width)
+hold_columns, hold_gates = mos("nmos", "hold_n", 2, hold_x, y2)
+mos("pmos", "hold_p", 2, hold_x, y1)
 chain_gates(hold_gates, y2 + 0.3, y1)
 isob_hold, hold_supply, iso_hold = hold_columns
 iso_pad = pass_pad
