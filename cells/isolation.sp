@@ -23,10 +23,10 @@ xhold_n ISO ISOB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xhold_p ISO ISOB VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 
 * latch enable once the switches are off
-xenable_n enable_b ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; small, so iso's ramp stays light and the crowbar current low
-xenable_p enable_b ISO VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xsaed_n SAED enable_b VSS VSS sg13_lv_nmos w=0.6u l=0.13u ; drives the latch tail and reset gates
-xsaed_p SAED enable_b VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+xenable_n enable_b ISO VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xenable_p enable_b ISO VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+xsaed_n SAED enable_b VSS VSS sg13_lv_nmos w=1u l=0.13u ; latch tail and reset gates and 13 fF of line
+xsaed_p SAED enable_b VDD VDD sg13_lv_pmos w=2u l=0.13u
 
 * switches
 xswitch_p BLP ISO INP VDD sg13_lv_pmos w=0.3u l=0.13u ; about 7 kOhm into the pair's 25 fF, small charge

@@ -9,21 +9,22 @@
 xtail1 tail SAE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xtail2 tail SAE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
-* input pair, 9u/0.15u a side in six fingers
-* Over twice the area of the first cut for offset. The bitlines are cut off
-* before the latch fires, so its larger kick no longer reaches them.
-xinp1 drainp INP tail VSS sg13_lv_nmos w=1.5u l=0.15u ng=1
-xinp2 drainp INP tail VSS sg13_lv_nmos w=1.5u l=0.15u ng=1
-xinp3 drainp INP tail VSS sg13_lv_nmos w=1.5u l=0.15u ng=1
-xinp4 drainp INP tail VSS sg13_lv_nmos w=1.5u l=0.15u ng=1
-xinp5 drainp INP tail VSS sg13_lv_nmos w=1.5u l=0.15u ng=1
-xinp6 drainp INP tail VSS sg13_lv_nmos w=1.5u l=0.15u ng=1
-xinn1 drainn INN tail VSS sg13_lv_nmos w=1.5u l=0.15u ng=1
-xinn2 drainn INN tail VSS sg13_lv_nmos w=1.5u l=0.15u ng=1
-xinn3 drainn INN tail VSS sg13_lv_nmos w=1.5u l=0.15u ng=1
-xinn4 drainn INN tail VSS sg13_lv_nmos w=1.5u l=0.15u ng=1
-xinn5 drainn INN tail VSS sg13_lv_nmos w=1.5u l=0.15u ng=1
-xinn6 drainn INN tail VSS sg13_lv_nmos w=1.5u l=0.15u ng=1
+* input pair, 6u/0.15u a side in six fingers
+* Six fingers average the kit's mismatch of each finger, for offset. The
+* bitlines are cut off before the latch fires, so its larger kick no longer
+* reaches them. Wider fingers lower the offset further but cost sense energy.
+xinp1 drainp INP tail VSS sg13_lv_nmos w=1u l=0.15u ng=1
+xinp2 drainp INP tail VSS sg13_lv_nmos w=1u l=0.15u ng=1
+xinp3 drainp INP tail VSS sg13_lv_nmos w=1u l=0.15u ng=1
+xinp4 drainp INP tail VSS sg13_lv_nmos w=1u l=0.15u ng=1
+xinp5 drainp INP tail VSS sg13_lv_nmos w=1u l=0.15u ng=1
+xinp6 drainp INP tail VSS sg13_lv_nmos w=1u l=0.15u ng=1
+xinn1 drainn INN tail VSS sg13_lv_nmos w=1u l=0.15u ng=1
+xinn2 drainn INN tail VSS sg13_lv_nmos w=1u l=0.15u ng=1
+xinn3 drainn INN tail VSS sg13_lv_nmos w=1u l=0.15u ng=1
+xinn4 drainn INN tail VSS sg13_lv_nmos w=1u l=0.15u ng=1
+xinn5 drainn INN tail VSS sg13_lv_nmos w=1u l=0.15u ng=1
+xinn6 drainn INN tail VSS sg13_lv_nmos w=1u l=0.15u ng=1
 
 * cross-coupled pair, 4u/0.2u a device in four fingers
 * The cross-coupled devices are large and above minimum length because their
@@ -46,12 +47,10 @@ xpn3 OUTP OUTN VDD VDD sg13_lv_pmos w=1u l=0.2u ng=1
 xpn4 OUTP OUTN VDD VDD sg13_lv_pmos w=1u l=0.2u ng=1
 
 * reset to vdd
-* Small, because the reset has a whole cycle. The slower reset edge also kicks
-* the preamplifier outputs less and draws less energy.
-xrop OUTP SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-xron OUTN SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-xrdp drainp SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-xrdn drainn SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+xrop OUTP SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+xron OUTN SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+xrdp drainp SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+xrdn drainn SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * antenna diodes on the input and cross-coupled gates, kit minimum
 * The inputs reach the preamplifier's drains and the cross-coupled gates the

@@ -48,12 +48,34 @@ The NAND latch took 314 ps at tt and 496 ps at ss_cold from SAE to DOUT (sense b
 Sense latch offset above its budget
 -----------------------------------
 
-With 2u/0.13u cross-coupled devices the sense latch alone showed 12.4 mV of offset sigma over 30 samples at tt (schematic, an offset search on the latch alone run with signoff sim outside CI), because their mismatch reaches the input divided only by the small integration gain. They were made 4u/0.2u in four fingers, which gives 9.85 mV. That is still above the 7 mV budget and is open. Behind the preamplifier the whole sense path meets the offset row (offset bench, 5.57 mV).
+With 2u/0.13u cross-coupled devices the sense latch alone showed 12.4 mV of offset sigma over 30 samples at tt (schematic, an offset search on the latch alone run with signoff sim outside CI), because their mismatch reaches the input divided only by the small integration gain. They were made 4u/0.2u in four fingers, which gave 9.85 mV, still above the 7 mV budget. Once the latch bench wrote one instance for each drawn finger, the latch offset bench (benches/latch_offset.sp) gave 9.13 mV at tt over 30 samples and 9.38 mV at ff_hot over 200 samples, and most of it came from the input pair: doubling its width gave 7.3 mV, doubling the cross-coupled NMOS 8.6 mV. With the bitlines isolated before the latch fires, the input pair's larger kick no longer matters, and six fingers of 1.5/0.15 um a side give 6.06 mV at ff_hot over 200 samples. The budget is now a row, sense_latch_offset.
+
+Offset sigma above the stretch row
+----------------------------------
+
+The offset budget is the pair's sigma and the latch's divided by the preamplifier gain, which is lowest at ff_hot (2.13). The first cut gave 5.58 mV at tt and 6.03 mV at ff_hot on the extracted core against the stretch row's 5 mV. Three changes were tried. The pair figures are the preamplifier's offset at dc over 200 samples at ff_hot (scratch deck on the schematic), the whole-path figures come from the offset bench on the schematic.
+
+1. A pair of four 7.2/0.36 um fingers a side, four times the area. Its offset fell from 3.60 to 1.77 mV, but the longer channel's lower threshold left the pair 2.75 kT/q of drain-source voltage at fs_hot and 3.96 kT/q at ff_hot, against the 5 kT/q of row preamp_pair_vds. Keeping that row would need a smaller load drop and so a gain below 2. Not kept.
+2. Eight fingers of 1.8/0.18 um a side, the same area as before. The kit draws a length and width deviation for each finger, so more fingers average it (3.42 mV), and the narrower fingers raise the pair's gate-source voltage, so the drain-source voltage at fs_hot rose from 5.47 to 5.79 kT/q. With the larger latch input pair (entry above) the whole path gave 5.34 mV at ff_hot over 60 samples. This is the design.
+3. Eight fingers of 2.2/0.18 um a side and six latch input fingers of 2/0.15 um a side: 4.79 mV at ff_hot over 60 samples, but the drain-source voltage at fs_hot falls back to 5.46 kT/q and the sense energy rises by 13 fJ in the sense bench, which would put the column above the binding 350 fJ at tt (schematic). Not kept.
+
+The pair cannot be made larger without breaking the drain-source row at fs_hot, and the latch cannot be made larger without breaking the sense energy row, so the stretch row stays open with the figures of the README.
+
+Sense energy over its limit with the isolation
+----------------------------------------------
+
+The first isolated core drew 360 fJ per read at tt in the column bench (schematic) against the 350 fJ row: 35 fJ in the timing chain of the isolation and 24 fJ more in the larger sense latch than in the first cut. The latch enable drivers were made smaller, which also cut the crowbar current of the slow switch-gate ramp, and the latch's reset devices were halved, which gives 346 fJ.
 
 Kickback onto the floating bitlines
 -----------------------------------
 
-When SAE rises, the latch input devices pull both preamplifier outputs down by about 180 mV, and the pair's gate-drain capacitance carries that onto the floating bitlines as a common-mode dip of 66 mV at tt and 82 mV at ff_hot (sense bench). A run of the same deck at tt with the preamplifier outputs saved shows a differential part below 10 mV, so the decision is not upset. This is far above the 20 mV first-cut budget and the 5 mV stretch row, and is open. With the bench gates' charge cancelled and the core drawn, the sense bench gives 50 mV at tt and 57 mV at ff_hot on the extracted core (CI run) and 74 mV and 89 mV on the schematic (`signoff sim signoff/column.toml sense --schematic`); the difference between the two views has not been traced. Charge-cancelling devices on the preamplifier outputs are the planned fix.
+When SAE rises, the latch input devices pull both preamplifier outputs down by about 180 mV, and the pair's gate-drain capacitance carries that onto the floating bitlines as a common-mode dip of 66 mV at tt and 82 mV at ff_hot in the first cut (sense bench, schematic). The drawn core gave less, 50 mV at tt and 57 mV at ff_hot, only because 2.1 fF between SAE and the pair's common source put an opposite spike on the bitlines. With SAE taken off the common source the extracted figure rose to 72 mV at tt. Charge on the preamplifier outputs cannot cancel it to 5 mV, because the fall as the latch integrates and the recovery as it regenerates cannot both be matched, so the kick is kept off the bitlines once SAE rises. Three arrangements were tried (sense bench, schematic, five corners).
+
+1. Switches between the preamplifier outputs and the latch inputs. The bitlines moved by 2.0 to 2.7 mV, but the latch inputs, left floating, fell from 1.13 V to 0.46 V as the latch fired (tt), and the latch did not decide within 1.3 ns. Matched NMOS devices on the latch inputs, driven by the latch enable, restored their common mode, but the offset sigma over 30 samples at tt rose from 5.19 mV to 6.5 mV, and to 7.9 mV with three of them a side (30-sample figures scatter by about 13 %), because the inputs' capacitance grows as the latch fires and the added devices bring mismatch of their own. Not kept.
+2. Switches between the bitlines and the pair's gates, gated by SAE, with half-size dummies gated by its inverse. The dummies took their charge 20 to 37 ps after the switches released theirs, and the bitlines saw spikes of 13 to 25 mV. Not kept.
+3. The same switches, with both gate signals made by matched paths (two inversions against a pass gate and one inversion) and held together by a weak cross-coupled pair, on ramps of about 60 ps, and the latch enabled from the switch gate once the switches are off. The bitlines move by 1.4 to 2.5 mV. This is the design (cells/isolation.sp).
+
+The isolated pair gates are kicked while the latch decides and return through the switches after SAE falls. In the column precharge holds the bitlines then. In the sense bench they return through the bench gates with a time constant near 0.6 ns, and a second decision 2 ns after the first one's reset found the bitlines up to 8 mV off their level at fs_hot (row sense_common_mode), so the second decision now comes 4 ns after the reset.
 
 Drawn core with a systematic offset
 -----------------------------------

@@ -16,7 +16,7 @@ SIZES = {
     "diode": (2.0, 1.0, 1),
     "switch": (2.0, 0.13, 1),
     "latch_tail": (2.0, 0.13, 2),
-    "latch_input": (9.0, 0.15, 6),
+    "latch_input": (6.0, 0.15, 6),
     "latch_cross": (4.0, 0.2, 4),
     "reset": (0.6, 0.13, 1),
     "antenna": (0.48, 0.48, 1),
