@@ -197,3 +197,83 @@ The model, its bench and the retimed sequencer were reviewed before landing, fro
      - Model bench.
 
 Cases worked and found sound: the operation table under back-to-back reads with REQ high at every edge, a write followed at once by a read of the same word, reads and writes of other words, idle cycles, resets asserted in every cycle and released mid-cycle, X and Z on every input during reset, and REQ held over the two ignored edges; PAE rises only after a cycle with PRE_B low; one word line at a time, WE only with a word line; the flow's corner, tree and track settings; the model's units, signs and thresholds, its time origin against the sense deck, the fit's bracket of the preamplified 50 mV split at every corner, and no parameter taken from the sense deck.
+
+Review of the signed-off column
+-------------------------------
+
+The column as signed off (both configurations passing, every binding row met on the extracted core) was read again by three reviewers side by side: the drawn core and its extraction, the circuits and benches, and the model, sequencer, flow and datasheet. No binding row failed. The findings and their repairs follow. Figures name their runs as the README does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Kickback comes from the latch's integration, which pulls both preamplifier outputs down about 180 mV, carried onto the floating bitlines by the pair's gate-drain capacitance (50 to 57 mV, extracted). An unintended 2.1 fF between SAE and the pair's common source gave an opposite spike, and cancelling charge on the preamplifier outputs cannot reach 5 mV.
+     - stretch
+     - PMOS switches between the bitlines and the pair gates open as SAE rises, with half-size dummies on both sides driven by a matched complementary chain, and the latch fires only once they are off (cells/isolation.sp). SAE reaches only that chain, away from the common source. Three arrangements tried (doc/failures.rst).
+     - Stretch row kickback, sense bench on the extracted core at every corner: 0.85 to 1.67 mV (CI).
+   * - G2
+     - Offset sigma of 5.58 mV (tt) and 6.03 mV (ff_hot) over 30 samples has a 95 % upper bound near 8.1 mV, and a second seed draw gave 6.74 mV at ff_hot.
+     - high for margin
+     - Pair of eight 1.8/0.18 um fingers a side, so the kit's per-finger mismatch averages and the drain-source voltage holds, and a latch input pair of six fingers a side. Every sigma is given with its 95 % interval. A larger, longer pair failed the drain-source row (doc/failures.rst).
+     - Rows offset_sigma and offset_sigma_stretch (CI, tt and ff_hot) and `make offset-corners`: 4.03 and 4.75 mV at tt and ff_hot, upper bounds 5.4 and 6.4 mV.
+   * - G3
+     - SAE on Metal3 over the Metal2 jog of OUTP gave -0.64 mV (tt) and -1.07 mV (ff_hot) of systematic offset, and the latch input pair was mirrored, not interleaved.
+     - low
+     - SAE reaches only the timing chain. The latch takes SAED on two mirrored lines of equal length at the cell edges. The latch input pair is interleaved in a double row, mirror-symmetric with the inputs swapped.
+     - Offset bench without mismatch at every corner (README, run R4).
+   * - G4
+     - layout/rules.py counted an uncontacted P+ island as a substrate tie.
+     - high for the check
+     - A tie must reach Metal1 through a contact on its P+ active.
+     - tests/test_rules.py, with the floating island 5 um from N+ and the only contacted tie 30 um away, and with a contact without Metal1 and Metal1 without a contact.
+   * - G5
+     - The paired gate nets reached a diode only through the bitlines or upper metal, and no antenna check ran, though the kit's layout rules ask mismatch-sensitive gates for a diode in Metal1.
+     - medium
+     - Matched antenna diodes of the kit's minimum size on the pair gates, the latch inputs and the cross-coupled gates, tied in Metal1 and held in the schematics for LVS. The kit's antenna deck runs on the core as bench antenna.
+     - Row rule_antenna (0 items in the kit's report, CI) and LVS of signoff/sense_core.toml.
+   * - G6
+     - The thinnest margin was the pair's drain-source voltage: 5.47 kT/q at fs_hot and 5.33 kT/q at ff, 1.08 V, 105 C, and the README's load drop of about 0.1 V was 0.12 to 0.18 V.
+     - medium
+     - The narrower pair fingers raise the gate-source voltage, which gives 5.79 kT/q at fs_hot. The README gives the drop as measured.
+     - Row preamp_pair_vds (CI) and `make crossings` (README).
+   * - G7
+     - The model gave a clean 0 or 1 for illegal controls, a write overlap shorter than the write time and splits inside the latch's decision window.
+     - high for the model view
+     - DOUT and the stored word go to X with a warning for each of these. The offset is the module parameter OFFSET.
+     - Row model_illegal_states (tb/model_x_tb.sv, 51 cases, CI).
+   * - G8
+     - model_agreement could not catch a wrong preamplifier, since delay is logarithmic in the latch input.
+     - medium
+     - The model bench compares the model's latch input with PREP - PREN at SAE, and its delay at 20 and 200 mV.
+     - Rows model_latch_input (2.2 to 6.1 %), model_agreement_20mv and model_agreement_200mv (CI).
+   * - G9
+     - Reset assertion was timed by nothing, and a slip that clears through the synchroniser passed every row.
+     - medium
+     - A data check from RST_N falling to every clear pin, repaired by the flow and timed with OpenSTA's clear arcs where a clear passes another register.
+     - Rows flow_reset_assert_slow and flow_reset_assert_fast, and the planted fault reset_through_synchroniser.
+   * - G10
+     - The datasheet called a recovery slack a setup slack, the sequencer's port timing was in the constraints only, and DOUT from the clock edge was added by hand.
+     - medium
+     - Every check is named apart, the datasheet has an interface timing table, and the column bench measures DOUT from the clock edge.
+     - Flow bench and column bench clock_to_dout_ns (CI).
+   * - G11
+     - Two tiers of cores make the sense band twice the core's height, and a far-tier bitline over the near core adds 4.45 fF a line that no bench carried.
+     - low
+     - The band height is stated, and the column and the bench bitline load carry 4.45 fF a line more.
+     - README, section Drawn core. cells/column.sp and benches/bitline_load.sp.
+   * - G12
+     - The clocked column senses only splits of 0.77 V or more, so the sense path's design point never acts in it.
+     - note
+     - None in this revision. The self-timed read mode is the next step beyond the specification.
+     - The sense bench, which senses at 50 mV.
+   * - G13
+     - The charge of SAE, PAE and RST_B came from the logic supply and was not counted in the sense energy, and the sense latch offset figure predated one instance per finger.
+     - low
+     - The column bench adds the charge that each enable draws into its pin, and the latch offset bench runs with a row of its own.
+     - Rows sense_energy (336 fJ at tt, CI) and sense_latch_offset (6.15 and 6.46 mV, CI).

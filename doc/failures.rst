@@ -43,28 +43,28 @@ The bench transmission gates of the sense and offset benches put their channel c
 Output latch slower than its budget
 -----------------------------------
 
-The NAND latch took 314 ps at tt and 496 ps at ss_cold from SAE to DOUT (sense bench), against its 100 ps budget, because of its 1 um foot devices and a three-high clear stack, and because both NAND inputs dipped together while the sense latch integrated. The NOR latch behind input inverters takes 244 ps at tt and 396 ps at ss_cold (sense bench on the extracted core, CI run). Its first stage can only switch once a sense latch output has fallen well below half supply, so the path does not reach 100 ps with a state-independent input. This is open. It holds no limit, and read access stays far inside its own.
+The NAND latch took 314 ps at tt and 496 ps at ss_cold from SAE to DOUT (sense bench), against its 100 ps budget, because of its 1 um foot devices and a three-high clear stack, and because both NAND inputs dipped together while the sense latch integrated. The NOR latch behind input inverters took 244 ps at tt and 396 ps at ss_cold. With the isolated core and the latch resized for energy it takes about 160 ps at tt and 280 ps at ss_cold from the sense latch's decision to DOUT (sense bench, extracted core, CI run, dout_ps less delay_ps). Its first stage can only switch once a sense latch output has fallen well below half supply, so the path does not reach 100 ps with a state-independent input. This is open. It holds no limit, and read access stays far inside its own.
 
 Sense latch offset above its budget
 -----------------------------------
 
-With 2u/0.13u cross-coupled devices the sense latch alone showed 12.4 mV of offset sigma over 30 samples at tt (schematic, an offset search on the latch alone run with signoff sim outside CI), because their mismatch reaches the input divided only by the small integration gain. They were made 4u/0.2u in four fingers, which gave 9.85 mV, still above the 7 mV budget. Once the latch bench wrote one instance for each drawn finger, the latch offset bench (benches/latch_offset.sp) gave 9.13 mV at tt over 30 samples and 9.38 mV at ff_hot over 200 samples, and most of it came from the input pair: doubling its width gave 7.3 mV, doubling the cross-coupled NMOS 8.6 mV. With the bitlines isolated before the latch fires, the input pair's larger kick no longer matters, and six fingers of 1.5/0.15 um a side give 6.06 mV at ff_hot over 200 samples. The budget is now a row, sense_latch_offset.
+With 2u/0.13u cross-coupled devices the sense latch alone showed 12.4 mV of offset sigma over 30 samples at tt (schematic, an offset search on the latch alone run with signoff sim outside CI), because their mismatch reaches the input divided only by the small integration gain. They were made 4u/0.2u in four fingers, which gave 9.85 mV, still above the 7 mV budget. Once the latch was written with one instance for each drawn finger, the latch offset bench (benches/latch_offset.sp) gave 9.13 mV at tt over 30 samples and 9.38 mV at ff_hot over 200 samples, and most of it came from the input pair: doubling its width gave 7.3 mV, doubling the cross-coupled NMOS 8.6 mV, and halving the cross-coupled devices raised it from 6.1 to 7.4 mV. With the bitlines isolated before the latch fires, the input pair's larger kick no longer matters. Six fingers of 1.5/0.15 um a side gave 6.06 mV at ff_hot over 200 samples, and six of 1/0.15 um, taken for the sense energy (entry below), give 7.18 mV over 200 samples, and 6.15 mV at tt and 6.46 mV at ff_hot over the 30 samples of row sense_latch_offset (CI).
 
 Offset sigma above the stretch row
 ----------------------------------
 
-The offset budget is the pair's sigma and the latch's divided by the preamplifier gain, which is lowest at ff_hot (2.13). The first cut gave 5.58 mV at tt and 6.03 mV at ff_hot on the extracted core against the stretch row's 5 mV. Three changes were tried. The pair figures are the preamplifier's offset at dc over 200 samples at ff_hot (scratch deck on the schematic), the whole-path figures come from the offset bench on the schematic.
+The offset budget is the pair's sigma and the latch's divided by the preamplifier gain, which is lowest at ff_hot (2.13). The first cut gave 5.58 mV at tt and 6.03 mV at ff_hot on the extracted core against the stretch row's 5 mV. The pair figures below are the preamplifier's input-referred offset at dc over 200 samples at ff_hot (a scratch deck on the schematic), and the whole-path figures come from the offset bench.
 
 1. A pair of four 7.2/0.36 um fingers a side, four times the area. Its offset fell from 3.60 to 1.77 mV, but the longer channel's lower threshold left the pair 2.75 kT/q of drain-source voltage at fs_hot and 3.96 kT/q at ff_hot, against the 5 kT/q of row preamp_pair_vds. Keeping that row would need a smaller load drop and so a gain below 2. Not kept.
-2. Eight fingers of 1.8/0.18 um a side, the same area as before. The kit draws a length and width deviation for each finger, so more fingers average it (3.42 mV), and the narrower fingers raise the pair's gate-source voltage, so the drain-source voltage at fs_hot rose from 5.47 to 5.79 kT/q. With the larger latch input pair (entry above) the whole path gave 5.34 mV at ff_hot over 60 samples. This is the design.
-3. Eight fingers of 2.2/0.18 um a side and six latch input fingers of 2/0.15 um a side: 4.79 mV at ff_hot over 60 samples, but the drain-source voltage at fs_hot falls back to 5.46 kT/q and the sense energy rises by 13 fJ in the sense bench, which would put the column above the binding 350 fJ at tt (schematic). Not kept.
+2. Eight fingers of 1.8/0.18 um a side, the same area as before. The kit draws a length and width deviation for each finger, so more fingers average it (3.42 mV), and the narrower fingers raise the pair's gate-source voltage, so the drain-source voltage at fs_hot rose from 5.47 to 5.79 kT/q. With six latch input fingers of 1.5/0.15 um a side the whole path gave 5.34 mV at ff_hot over 60 samples (schematic).
+3. Eight fingers of 2.2/0.18 um a side and six latch input fingers of 2/0.15 um a side: 4.79 mV at ff_hot over 60 samples (schematic), but the drain-source voltage at fs_hot falls back to 5.46 kT/q and the latch draws 13 fJ more a read, with the sense energy already above its row (entry below). Not kept.
 
-The pair cannot be made larger without breaking the drain-source row at fs_hot, and the latch cannot be made larger without breaking the sense energy row, so the stretch row stays open with the figures of the README.
+The design keeps the pair of the second change with the latch input fingers of 1/0.15 um that the sense energy allows. On the extracted core it gives 4.03 mV at tt and 4.75 mV at ff_hot over the 30 samples of CI, and 3.58 to 3.80 mV at the other corners (make offset-corners), so the stretch row is met by its figures. A sigma from 30 samples scatters by about 13 %, and the 95 % upper bound at ff_hot is 6.4 mV, so the row holds without statistical margin. The pair cannot grow without breaking the drain-source row at fs_hot, and the latch cannot grow without breaking the sense energy row.
 
 Sense energy over its limit with the isolation
 ----------------------------------------------
 
-The first isolated core drew 360 fJ per read at tt in the column bench (schematic) against the 350 fJ row: 35 fJ in the timing chain of the isolation and 24 fJ more in the larger sense latch than in the first cut. The latch enable drivers were made smaller, which also cut the crowbar current of the slow switch-gate ramp, and the latch's reset devices were halved, which gives 346 fJ.
+The isolated core, once drawn, drew 387 fJ a read at tt in the column bench against the 350 fJ row (extracted core). On the schematic the isolation's timing chain drew 35 fJ, the larger latch input pair 24 fJ more than the first cut's, and the drawing added about 36 fJ, much of it on the two SAED lines down the cell edges (13.5 fF). Smaller drivers in the chain and smaller latch reset devices saved 10 and 5 fJ on the schematic but broke the drawing's design rules, so they were not kept. The output latch, whose devices had been sized for speed, was resized for energy (its input inverters, the NOR latch and the DOUT driver at about half), which saved 34 fJ and left it slightly faster, and the latch input fingers went from 1.5 to 1 um, which saved 12 fJ. The column now draws 336 fJ at tt (CI).
 
 Kickback onto the floating bitlines
 -----------------------------------
@@ -96,3 +96,34 @@ Model fault that did not reach its row
 --------------------------------------
 
 The first planted fault for the model typed the bitcell's access devices at 0.31 um instead of 0.13 um. The model's read current fell by only 23 to 31 % (52.3 to 38.1 uA at tt, 29.7 to 22.8 uA at ss_cold), which stayed above the 20 uA row. At 1.3 um the current would have fallen far enough, but the cell could no longer be written, so the model bench failed before it measured anything. A second try typed the preamplifier's triode loads at 0.13 um instead of 1 um. The preamplifier outputs then sat within 15 mV of VDD at ss_cold, the sense latch decided the same way at either sign of a 39 mV input, and the model bench stopped at three corners, which the sign-off does not count as a caught fault. The fault now types the loads at 0.5 um. The model's gain falls to 1.19 to 1.69 against its row of 2 at every corner, and the model still follows the transistors within 6.7 % (model bench on a patched copy).
+
+Kit antenna diode model stopped transients
+------------------------------------------
+
+With dantenna on every paired gate net, the sense bench stopped with "timestep too small" at the diode's inner node once its cathode settled within about 1 mV of VSS, first on OUTN after a decision. The diode alone behind 5 kOhm showed the same at -20, 25 and 105 C, and removing either the model's 700 ns transit time or its breakdown parameters avoided it, while dpantenna did not show it. The nets that settle at VSS (the latch outputs) and the pair gates now carry dpantenna, P+ in an NWell at VDD, and only the latch inputs, which stay near 1 V, carry dantenna.
+
+Latch input routing with unequal couplings
+------------------------------------------
+
+The first common-centroid drawing of the latch input pair gave +0.80 mV of offset without mismatch on the extracted core, against -0.25 mV before. The drainp route crossed 0.96 um under PREP's gate track, which gave 0.20 fF between PREP and drainp against 0.06 fF between PREN and drainn. Making that pair of couplings equal in a copy of the extracted netlist moved the offset by -1.37 mV, about 10 mV a femtofarad, and equalising the couplings to the tail (0.48 against 0.57 fF) moved it by 0.6 mV. Source straps now surround the crossing drain routes and the gate tracks so that each has the same neighbours, the differences are below 0.01 fF and the offset was +0.10 mV.
+
+Timing chain beside one pair gate line
+--------------------------------------
+
+In the first drawing of the isolated core the pass gate's lane ran beside PAIRP for about 8 um, with 0.065 fF from that node to PAIRP, and the offset without mismatch was -0.68 mV at tt and -0.72 mV at ff_hot (extracted). Copies of the extracted netlist with the couplings to PAIRP and PAIRN made mirror-equal gave -0.02 mV, and with only SAE, the first inverter's output and the pass gate's made equal +0.06 mV, because these switch while the switches still conduct. A VDD plate in Metal2 now runs under PAIRP and PAIRN through the chain rows, Metal3 plates cover the chain cells, and the right-hand ISO lane is mirrored. The pass gate's node now couples 0.0055 fF to a pair gate. The right SAED line also ran about 2 um further up than the left one, with 0.125 fF to PAIRN against 0.057 fF to PAIRP, and now ends at the same height (0.116 and 0.133 fF). The offset without mismatch is now -0.10 to -0.25 mV at the five corners (R4).
+
+Preamplifier outputs kicked above the supply by the latch reset
+---------------------------------------------------------------
+
+With the larger latch input pair, the model's latch deck, which fired SAE every 2 ns, could not fit the latch: at its second pulse PREP - PREN was -29 mV for a -25 mV split whose settled value is about -62 mV. When the latch resets, its input devices' gate-drain capacitance kicks the preamplifier outputs up to 1.32 V at tt, and they take about 2 ns to settle through the loads. The deck now fires every 4 ns. In the column the next SAE comes 2 ns after the reset, on a split far larger than this error.
+
+Reset assertion late at the slow corner
+---------------------------------------
+
+A fall of RST_N at its 0.36 ns input budget reached the word-line registers' clears 0.041 ns after the next clock edge at the slow corner (buf_1, and2_2 with a fanout of 6, buf_2), because nothing timed the assertion. A data check from RST_N to every clear pin in flow/sequencer.sdc now lets the flow repair it (the input buffer became buf_2), and the slack is 0.024 ns (flow bench).
+
+Record testbench read every 1 mV read as unknown
+------------------------------------------------
+
+The model's record testbench raised and dropped the word line within one model time step at a 1 mV split, so the model's half-step check never saw it and took the read as one with no word line, which gives X. The model's bitline step now records that a cell discharged the bitlines.
+
