@@ -57,7 +57,10 @@ module model_record_tb;
         we = 1'b0;
         pre_b = 1'b0;
         pae = 1'b1;
-        #0.2;
+
+        // the model takes its preamplifier as settled five time constants after
+        // the bitlines are known again, about 3.3 ns at fs_hot
+        #4.0;
 
         pre_b = 1'b1;
         wl[0] = 1'b1;
