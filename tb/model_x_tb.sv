@@ -64,17 +64,27 @@ module model_x_tb;
         #1.0;
     endtask
 
-    // the sequencer's read: word line for a cycle, then SAE for a cycle, then precharge
-    task automatic read_word(input int row);
+    // word line for a cycle with precharge off
+    task automatic develop(input int row);
         pre_b = 1'b1;
         wl[row] = 1'b1;
         #1.0;
         wl[row] = 1'b0;
-        sae = 1'b1;
-        #1.0;
+    endtask
+
+    // sense enable down and precharge for a cycle
+    task automatic end_read();
         sae = 1'b0;
         pre_b = 1'b0;
         #1.0;
+    endtask
+
+    // the sequencer's read: word line for a cycle, then SAE for a cycle, then precharge
+    task automatic read_word(input int row);
+        develop(row);
+        sae = 1'b1;
+        #1.0;
+        end_read();
     endtask
 
     initial begin
@@ -102,9 +112,7 @@ module model_x_tb;
         check("word line x: DOUT", dout, 1'bx);
         check("word line x: word", dut.stored[3], 1'bx);
         check_warned("word line x");
-        sae = 1'b0;
-        pre_b = 1'b0;
-        #1.0;
+        end_read();
 
         // floating word line of another row
         start("word line floating");
@@ -121,9 +129,7 @@ module model_x_tb;
         check("word line z: DOUT", dout, 1'bx);
         check("word line z: word", dut.stored[5], 1'bx);
         check_warned("word line z");
-        sae = 1'b0;
-        pre_b = 1'b0;
-        #1.0;
+        end_read();
 
         // unknown precharge, then a read without a clean precharge
         start("precharge unknown");
@@ -183,18 +189,13 @@ module model_x_tb;
         // floating sense enable rising to high
         start("sense enable floating");
         write_word(3, 1'b1);
-        pre_b = 1'b1;
-        wl[3] = 1'b1;
-        #1.0;
-        wl[3] = 1'b0;
+        develop(3);
         sae = 1'bz;
         #0.5 sae = 1'b1;
         #1.0;
         check("sae z then high: DOUT", dout, 1'bx);
         check_warned("sae z");
-        sae = 1'b0;
-        pre_b = 1'b0;
-        #1.0;
+        end_read();
 
         // unknown output latch reset
         start("output latch reset unknown");
@@ -219,9 +220,7 @@ module model_x_tb;
         check("two word lines: first word", dut.stored[3], 1'bx);
         check("two word lines: second word", dut.stored[4], 1'bx);
         check_warned("two word lines");
-        sae = 1'b0;
-        pre_b = 1'b0;
-        #1.0;
+        end_read();
 
         // word line high while precharge is on
         start("word line in precharge");
@@ -236,41 +235,29 @@ module model_x_tb;
         check("word line in precharge: word", dut.stored[3], 1'bx);
         check("word line in precharge: DOUT", dout, 1'bx);
         check_warned("word line in precharge");
-        sae = 1'b0;
-        pre_b = 1'b0;
-        #1.0;
+        end_read();
 
         // sense enable with the preamplifier off
         start("sense without preamplifier");
         write_word(3, 1'b1);
-        pre_b = 1'b1;
-        wl[3] = 1'b1;
-        #1.0;
-        wl[3] = 1'b0;
+        develop(3);
         pae = 1'b0;
         sae = 1'b1;
         #1.0;
         check("sae without pae: DOUT", dout, 1'bx);
         check_warned("sae without pae");
-        sae = 1'b0;
-        pre_b = 1'b0;
-        #1.0;
+        end_read();
 
         // preamplifier switched off before the latch decided
         start("preamplifier off before the decision");
         write_word(3, 1'b1);
-        pre_b = 1'b1;
-        wl[3] = 1'b1;
-        #1.0;
-        wl[3] = 1'b0;
+        develop(3);
         sae = 1'b1;
         #0.01 pae = 1'b0;
         #1.0;
         check("pae off before the decision: DOUT", dout, 1'bx);
         check_warned("pae off before the decision");
-        sae = 1'b0;
-        pre_b = 1'b0;
-        #1.0;
+        end_read();
 
         // reference off, and below the floor
         start("bias off");
@@ -321,17 +308,12 @@ module model_x_tb;
         #1.0;
         check("no word line: DOUT", dout, 1'bx);
         check_warned("no word line");
-        sae = 1'b0;
-        pre_b = 1'b0;
-        #1.0;
+        end_read();
 
         // SAE falls before the decision that the latch law gives
         start("short sense enable");
         write_word(3, 1'b1);
-        pre_b = 1'b1;
-        wl[3] = 1'b1;
-        #1.0;
-        wl[3] = 1'b0;
+        develop(3);
         sae = 1'b1;
         #(0.5 * T0 * 1e9);
         sae = 1'b0;
