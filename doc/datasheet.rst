@@ -708,7 +708,7 @@ Sense energy is the energy per read drawn from VDDS, which feeds the bias, isola
      - 250.5
      - 254.8
 
-At tt the extracted core leaves 4 % of margin and draws 29 fJ a read more than the schematic. The enable pins draw about 10 fJ at tt, most of it at SAE (schematic, from a block split taken before the output latch was resized). No split among the blocks was run on the final sizes, so none is given. The output latch is sized for the sense energy rather than for speed, with input inverters of 0.3 um NMOS and 2 um PMOS and a DOUT driver of 0.5 um and 2 um.
+At tt the extracted core leaves 4 % of margin and draws 29 fJ a read more than the schematic. The enable pins draw 14.6 fJ of it at tt, 13.7 fJ of that at SAE (extracted, CI). No split among the blocks was run on the final sizes, so none is given. The output latch is sized for the sense energy rather than for speed, with input inverters of 0.3 um NMOS and 2 um PMOS and a DOUT driver of 0.5 um and 2 um.
 
 The bias draws the 10 uA of IBIAS at all times. While PAE is high the tail draws its own current as well. The static power below is computed from these currents and the corner's supply, with the tail currents of the preamplifier bench (schematic, CI).
 

@@ -88,7 +88,7 @@ Every upper bound on the extracted core lies under the binding 8 mV. The schemat
 
 The specification's rows stand in signoff/column.limits.toml, a copy of the locked limits, and the drawn core's sense row in signoff/sense_core.limits.toml. The project's rows follow the design review (doc/design_review.rst). The last three lines hold no limit. The project also holds the block budgets of the cell, precharge, write driver and sense latch as rows at every corner (schematic), and rows for the sequencer's table and DIN capture. Rows that are not met or not built yet stand in signoff/pending, which CI prints: the output latch misses its 100 ps block budget, and the tail carries more than its 20 uA budget, neither of which holds a limit (doc/failures.rst).
 
-Sense energy counts the supply of the sensing blocks and, at each enable pin (SAE, PAE and RST_B), the charge that the enable draws into the column: 9.8 fJ of the 336.3 fJ at tt, most of it SAE's.
+Sense energy counts the supply of the sensing blocks and, at each enable pin (SAE, PAE and RST_B), the charge that the enable draws into the column: 14.6 fJ of the 336.3 fJ at tt (extracted, CI), 13.7 fJ of it SAE's.
 
 ### Thinnest margins
 
@@ -184,7 +184,7 @@ Run R6 reads the model 5000 times at each of 13 bitline splits, each read with a
 
 ## Sequencer flow
 
-flow/run.sh takes the sequencer through the kit's stock OpenROAD flow at 1 GHz with the slow and fast Liberty corners (CORNERS = slow fast) and clock tree leaves of at most 8, and then times the routed design at each corner with only that corner's library loaded, the 5 % derate of flow/sequencer.sdc and an extraction whose RC is scaled by 1.11 at the slow corner and 0.89 at the fast one. The inputs are taken to come from the user's flip-flops 0.36 ns after the clock at most. The rising edge of RST_N is a false path, because the release reaches the registers only through the reset synchroniser. Its fall is timed: the SDC holds a setup data check from RST_N, 0.36 ns after the clock at most, to every clear pin it drives, against the next edge at that register, and flow/timing.tcl times clears that RST_N reaches only through another register's clear with OpenSTA's clear arcs enabled. The flow prints setup, hold, recovery, removal, reset assertion and the port timing apart. Routing markers, the kit's DRC deck and antenna checks give the violations figure. The deck's 15 global density markers (Activ, GatPoly, Metal1 to Metal5, TopMetal) are printed as density_markers and not counted, because density is met by the fill of the whole chip and cannot be met by a block of 155 cells.
+flow/run.sh takes the sequencer through the kit's stock OpenROAD flow at 1 GHz with the slow and fast Liberty corners (CORNERS = slow fast) and clock tree leaves of at most 8, and then times the routed design at each corner with only that corner's library loaded, the 5 % derate of flow/sequencer.sdc and an extraction whose RC is scaled by 1.11 at the slow corner and 0.89 at the fast one. The inputs are taken to come from the user's flip-flops 0.36 ns after the clock at most. The rising edge of RST_N is a false path, because the release reaches the registers only through the reset synchroniser. Its fall is timed: the SDC holds a setup data check from RST_N, 0.36 ns after the clock at most, to every clear pin it drives, against the next edge at that register, and flow/timing.tcl times clears that RST_N reaches only through another register's clear with OpenSTA's clear arcs enabled. The flow prints setup, hold, recovery, removal, reset assertion and the port timing apart. Routing markers, the kit's DRC deck and antenna checks give the violations figure. The deck's 15 global density markers (Activ, GatPoly, Metal1 to Metal5, TopMetal) are printed as density_markers and not counted, because density is met by the fill of the whole chip and cannot be met by a block of 156 cells.
 
 ## Planted faults
 
@@ -192,7 +192,7 @@ flow/run.sh takes the sequencer through the kit's stock OpenROAD flow at 1 GHz w
 |---|---|---|
 | tests/faults/tail_minimum_length.patch | the four preamplifier tail units typed at 0.13 um instead of 1 um, in the schematic and the layout script; the GDS is rebuilt | row preamp_gain fails (gain about 0.6) |
 | tests/faults/dropped_tail_via.patch | the vias between the tail switch columns and the tail strap left out of the layout script; the GDS is rebuilt | LVS of signoff/sense_core.toml fails |
-| tests/faults/load_half_length.patch | the two triode loads of the preamplifier typed at 0.5 um instead of 1 um, in the schematic and the layout script; the GDS is rebuilt | row model_preamp_gain fails at every corner (the model's gain falls to 1.41 at tt, 1.69 at ss_cold, 1.19 at ff_hot, 1.51 at sf_cold and 1.54 at fs_hot, while the model still agrees with the transistors within 6.7 %) |
+| tests/faults/load_half_length.patch | the two triode loads of the preamplifier typed at 0.5 um instead of 1 um, in the schematic and the layout script; the GDS is rebuilt | row model_preamp_gain fails, with the model's gain below 2 |
 | tests/faults/din_every_clock.patch | the sequencer loads DIN_Q at every edge instead of with the request | row din_capture fails |
 | tests/faults/reset_through_synchroniser.patch | the sequencer's registers cleared through the reset synchroniser alone instead of straight from RST_N | row flow_reset_assert_slow fails (-0.276 ns, flow bench on a patched copy) |
 
@@ -212,7 +212,7 @@ flow/run.sh takes the sequencer through the kit's stock OpenROAD flow at 1 GHz w
 | `make flow` | the sequencer through the kit's stock OpenROAD flow into build/flow |
 | `make plots` | the runs behind the datasheet's curves into build/plots, then doc/plots.py draws doc/sense_delay_split.png, doc/offset_histogram.png and doc/preamp_gain_cm.png |
 
-CI (`.ci/run`) installs what it needs, builds the sequencer and the drawn core from source, runs `signoff run` on each configuration in signoff/, prints signoff/pending and runs `make check`. It takes about CI_MINUTES minutes on 8 cores (CI run of this revision), most of it the 60 offset runs on the extracted core and the model bench. On this revision both configurations end in SIGNOFF PASS, and both stretch rows are met; signoff/pending holds the two unmet block budgets.
+CI (`.ci/run`) installs what it needs, builds the sequencer and the drawn core from source, runs `signoff run` on each configuration in signoff/, prints signoff/pending and runs `make check`. It takes about 20 minutes on 8 cores, most of it the 60 offset runs on the extracted core and the model bench. On this revision both configurations end in SIGNOFF PASS, and both stretch rows are met; signoff/pending holds the two unmet block budgets.
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45 with OSDI and the d_cosim Icarus interface, Icarus Verilog, KLayout with its Python module, OpenROAD and Yosys with the stock OpenROAD flow scripts under `FLOW_HOME`, Python 3 with pytest, and the IHP SG13G2 kit under `PDK_ROOT`. `make plots` also needs matplotlib. `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure stands in signoff/pending.
 
