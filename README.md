@@ -221,7 +221,7 @@ The project needs these tools on the machine: `signoff` (the project's sign-off 
 | Port | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | cells, precharge, write driver |
-| VDDS | supply | bias, preamplifier, sense latch and output latch; tied to VDD in use and kept apart so that sense energy can be measured |
+| VDDS | supply | bias, isolation, preamplifier, sense latch and output latch; tied to VDD in use and kept apart so that sense energy can be measured |
 | WL0 to WL15 | input | word lines, active high, one at a time |
 | PRE_B | input | precharge and equalize, active low |
 | WE | input | write enable, active high |
