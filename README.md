@@ -212,7 +212,7 @@ flow/run.sh takes the sequencer through the kit's stock OpenROAD flow at 1 GHz w
 | `make flow` | the sequencer through the kit's stock OpenROAD flow into build/flow |
 | `make plots` | the runs behind the datasheet's curves into build/plots, then doc/plots.py draws doc/sense_delay_split.png, doc/offset_histogram.png and doc/preamp_gain_cm.png |
 
-CI (`.ci/run`) installs what it needs, builds the sequencer and the drawn core from source, runs `signoff run` on each configuration in signoff/, prints signoff/pending and runs `make check`. It takes about 20 minutes on 8 cores, most of it the 60 offset runs on the extracted core and the model bench. On this revision both configurations end in SIGNOFF PASS, and both stretch rows are met; signoff/pending holds the two unmet block budgets.
+CI (`.ci/run`) installs what it needs, builds the sequencer and the drawn core from source, runs `signoff run` on each configuration in signoff/, prints signoff/pending and runs `make check`. It takes about 15 minutes on 8 cores (920 s in the CI run of this revision), most of it the 60 offset runs on the extracted core and the model bench. On this revision both configurations end in SIGNOFF PASS, and both stretch rows are met; signoff/pending holds the two unmet block budgets.
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45 with OSDI and the d_cosim Icarus interface, Icarus Verilog, KLayout with its Python module, OpenROAD and Yosys with the stock OpenROAD flow scripts under `FLOW_HOME`, Python 3 with pytest, and the IHP SG13G2 kit under `PDK_ROOT`. `make plots` also needs matplotlib. `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure stands in signoff/pending.
 
