@@ -24,8 +24,8 @@ vblb_source blb_source 0 pwl(0 {vdd-split} 3.5n {vdd-split} 3.6n {vdd})
 * gates open 300 ps before each sae edge, so the bitlines have settled when it rises
 * The second decision comes 4 ns after the first one's reset. The preamplifier
 * gates, kicked while isolated, return through the isolation switches and the
-* bench gates with a time constant near 0.6 ns, which precharge shortens in
-* the column.
+* bench gates with a time constant near 0.6 ns. In the column precharge holds
+* the bitlines while they return.
 vgate gate_in 0 pwl(0 {vdd} 1.8n {vdd} 1.85n 0 3.6n 0 3.65n {vdd} 7.3n {vdd} 7.35n 0)
 vgate_b gate_b_in 0 pwl(0 0 1.8n 0 1.85n {vdd} 3.6n {vdd} 3.65n 0 7.3n 0 7.35n {vdd})
 vsae sae_in 0 pwl(0 0 2.1n 0 2.15n {vdd} 3.5n {vdd} 3.55n 0 7.6n 0 7.65n {vdd} 9.0n {vdd} 9.05n 0)
