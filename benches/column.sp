@@ -33,6 +33,9 @@ xbuf_rst_b rst_b_drive arst_b vdl 0 sg13g2_buf_4
 vpae_pin pae_drive pae 0
 vsae_pin sae_drive sae 0
 vrst_b_pin rst_b_drive rst_b 0
+
+* precharge pin of the sense core, apart from the bitline precharge
+vpre_bs_pin pre_b pre_bs 0
 xbuf_wl0 wl0 awl0 vdl 0 sg13g2_buf_4
 xbuf_wl1 wl1 awl1 vdl 0 sg13g2_buf_4
 xbuf_wl2 wl2 awl2 vdl 0 sg13g2_buf_4
@@ -57,7 +60,7 @@ xmirror_out ibias mirror vdds vdds sg13_lv_pmos w=2u l=2u
 
 * column
 xdut wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b we din pae sae rst_b ibias dout vdd vdds 0 column
++ pre_b pre_bs we din pae sae rst_b ibias dout vdd vdds 0 column
 
 * dout load: one flip-flop input and wire
 xload q_load qn_load 0 dout vdl vdl 0 sg13g2_dfrbp_1
@@ -83,13 +86,13 @@ cload dout 0 10f
 .ic v(xdut.bl)={vdd} v(xdut.blb)={vdd}
 
 .control
-save v(vdd) v(clk) v(dout) v(xdut.bl) v(xdut.blb) i(vsense) i(vpae_pin) i(vsae_pin) i(vrst_b_pin)
+save v(vdd) v(clk) v(dout) v(xdut.bl) v(xdut.blb) i(vsense) i(vpae_pin) i(vsae_pin) i(vrst_b_pin) i(vpre_bs_pin)
 + v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
 + v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
 tran 5p 103n
 set wr_singlescale
 set wr_vecnames
-wrdata column.dat v(vdd) v(clk) v(dout) v(xdut.bl) v(xdut.blb) i(vsense) i(vpae_pin) i(vsae_pin) i(vrst_b_pin)
+wrdata column.dat v(vdd) v(clk) v(dout) v(xdut.bl) v(xdut.blb) i(vsense) i(vpae_pin) i(vsae_pin) i(vrst_b_pin) i(vpre_bs_pin)
 + v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
 + v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
 .endc

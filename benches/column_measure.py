@@ -15,7 +15,7 @@ import sys
 
 WORDS = 16
 PRECHARGE_LEAD = 100e-12
-ENABLE_PINS = ("i(vpae_pin)", "i(vsae_pin)", "i(vrst_b_pin)")
+ENABLE_PINS = ("i(vpae_pin)", "i(vsae_pin)", "i(vrst_b_pin)", "i(vpre_bs_pin)")
 
 
 def expected_bit(word):

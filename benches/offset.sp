@@ -28,6 +28,9 @@ xbuf_pae pae vdl vdl 0 sg13g2_buf_4
 xtg_bl bl_source bl gate gate_b vdl 0 bitline_tg
 xtg_blb blb_source blb gate gate_b vdl 0 bitline_tg
 
+* equalizers released long before, as in a read
+xbuf_pre pre_b vdl vdl 0 sg13g2_buf_4
+
 * output latch reset before every decision
 * The latch's stored value loads the two sense latch outputs unequally, so an
 * operating point that picks it freely moves the threshold from step to step.
@@ -36,7 +39,7 @@ xbuf_rst rst_b rst_b_in vdl 0 sg13g2_buf_4
 
 * bitlines and the sense path, each decision from reset
 xload bl blb vdd 0 bitline_load
-xcore bl blb ibias pae sae outp outn vdds 0 sense_core
+xcore bl blb ibias pae sae pre_b outp outn vdds 0 sense_core
 xout outn outp rst_b dout vdds 0 output_latch
 bmargin margin 0 v=v(outp)-v(outn)
 

@@ -29,7 +29,7 @@ vn ns cm dc 0 ac 0.5 180
 rp ps inp 1k
 rn ns inn 1k
 
-xdut inp inn outp outn vbn pae vddp 0 preamp
+xdut inp inn outp outn vbn pae vdd vddp 0 preamp
 
 * sense latch input load, 5 fF a side
 cop outp 0 5f

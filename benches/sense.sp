@@ -38,9 +38,14 @@ xbuf_rst rst_b rst_b_in vdl 0 sg13g2_buf_4
 xtg_bl bl_source bl gate gate_b vdl 0 bitline_tg
 xtg_blb blb_source blb gate gate_b vdl 0 bitline_tg
 
+* precharge before each decision, as in the column: the equalizers hold the pair
+* gates and the preamplifier outputs together and release a clock before sae
+vpre pre_b_in 0 pwl(0 0 1.0n 0 1.05n {vdd} 3.6n {vdd} 3.65n 0 6.6n 0 6.65n {vdd})
+xbuf_pre pre_b pre_b_in vdl 0 sg13g2_buf_4
+
 * bitlines and the sense path
 xload bl blb vdd 0 bitline_load
-xcore bl blb ibias pae sae outp outn vdds 0 sense_core
+xcore bl blb ibias pae sae pre_b outp outn vdds 0 sense_core
 xout outn outp rst_b dout vdds 0 output_latch
 xdout_load q_load qn_load 0 dout vdl vdl 0 sg13g2_dfrbp_1
 cdout dout 0 10f

@@ -1,7 +1,7 @@
 .subckt bias IBIAS VBN VDD VSS
 
 * diode, two tail units
-xd1 IBIAS VBN SRC VSS sg13_lv_nmos w=2u l=1u ng=1 ; same unit and l as the tail
+xd1 IBIAS VBN SRC VSS sg13_lv_nmos w=2u l=1u ng=1 ; same l as the tail units
 xd2 IBIAS VBN SRC VSS sg13_lv_nmos w=2u l=1u ng=1
 
 * replica of the tail enable switch

@@ -1,6 +1,6 @@
 * one column: 16 cells, precharge, write driver, sense core and output latch
 .subckt column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PRE_B WE DIN PAE SAE RST_B IBIAS DOUT VDD VDDS VSS
++ PRE_B PRE_BS WE DIN PAE SAE RST_B IBIAS DOUT VDD VDDS VSS
 
 * cells
 xcell0 BL BLB WL0 VDD VSS bitcell
@@ -24,8 +24,8 @@ xcell15 BL BLB WL15 VDD VSS bitcell
 xpre BL BLB PRE_B VDD precharge
 xwrite BL BLB WE DIN VDD VSS write_driver
 
-* sense path on its own supply pin, tied to VDD in use
-xcore BL BLB IBIAS PAE SAE CLRB SETB VDDS VSS sense_core
+* sense path on its own supply and precharge pins, tied to VDD and PRE_B in use
+xcore BL BLB IBIAS PAE SAE PRE_BS CLRB SETB VDDS VSS sense_core
 xout SETB CLRB RST_B DOUT VDDS VSS output_latch
 
 * wire estimates: 16 cells of bitline, core to output latch
@@ -36,6 +36,6 @@ cwire_clrb CLRB VSS 2f
 
 * far tier: in the macro's second tier of cores the bitlines run on over the
 * near tier's core, so every column carries that line's load
-cfar_bl BL VSS 4.45f
-cfar_blb BLB VSS 4.45f
+cfar_bl BL VSS 6.5f
+cfar_blb BLB VSS 6.5f
 .ends column

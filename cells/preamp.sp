@@ -1,4 +1,4 @@
-.subckt preamp INP INN OUTP OUTN VBN PAE VDD VSS
+.subckt preamp INP INN OUTP OUTN VBN PAE PRE_B VDD VSS
 
 * input pair
 xa1 OUTN INP CS VSS sg13_lv_nmos w=1.8u l=0.18u ng=1 ; w/l 10 a finger holds weak inversion at 10 uA a side
@@ -19,14 +19,16 @@ xb7 OUTP INN CS VSS sg13_lv_nmos w=1.8u l=0.18u ng=1
 xb8 OUTP INN CS VSS sg13_lv_nmos w=1.8u l=0.18u ng=1
 
 * triode loads
-xlp OUTP VSS VDD VDD sg13_lv_pmos w=1.33u l=1u ng=1 ; about 10 kohm at tt, long l narrows the fs to ff spread
-xln OUTN VSS VDD VDD sg13_lv_pmos w=1.33u l=1u ng=1
+xlp OUTP VSS VDD VDD sg13_lv_pmos w=1.2u l=1u ng=1 ; about 11 kohm at tt, long l narrows the fs to ff spread
+xln OUTN VSS VDD VDD sg13_lv_pmos w=1.2u l=1u ng=1
 
 * tail, four bias units
-xt1 CS VBN TAIL VSS sg13_lv_nmos w=2u l=1u ng=1 ; long l for output resistance
-xt2 CS VBN TAIL VSS sg13_lv_nmos w=2u l=1u ng=1
-xt3 CS VBN TAIL VSS sg13_lv_nmos w=2u l=1u ng=1
-xt4 CS VBN TAIL VSS sg13_lv_nmos w=2u l=1u ng=1
+* Each unit is 0.9 times the bias diode's, because the tail's drain sits 0.4 V or
+* more above the diode's and the long channel still gains about 3.5 % per 100 mV.
+xt1 CS VBN TAIL VSS sg13_lv_nmos w=1.8u l=1u ng=1 ; long l for output resistance
+xt2 CS VBN TAIL VSS sg13_lv_nmos w=1.8u l=1u ng=1
+xt3 CS VBN TAIL VSS sg13_lv_nmos w=1.8u l=1u ng=1
+xt4 CS VBN TAIL VSS sg13_lv_nmos w=1.8u l=1u ng=1
 
 * enable switch
 * The switch sits below the tail so that its gate sees the full supply, which
@@ -41,5 +43,13 @@ xs2 TAIL PAE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 * once its cathode settles near VSS, and the bitlines fall to VSS in reads.
 xdinp INP VDD dpantenna w=0.48u l=0.48u ; kit minimum, about 0.2 fF of junction
 xdinn INN VDD dpantenna w=0.48u l=0.48u
+
+* equalizers while precharge holds the bitlines
+* Each pair is two devices with source and drain swapped, so that their release
+* puts the same charge on both sides.
+xeq_in1 INP PRE_B INN VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; pair gates, behind the switches' 7 kOhm
+xeq_in2 INN PRE_B INP VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+xeq_out1 OUTP PRE_B OUTN VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; outputs kicked above VDD by the latch reset
+xeq_out2 OUTN PRE_B OUTP VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 .ends preamp

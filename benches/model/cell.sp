@@ -30,7 +30,7 @@ xbuf_rst rst_b rst_in vdl 0 sg13g2_buf_4
 
 * column, sense core on the bitlines with its tail on
 xdut wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ pre_b we din pae sae rst_b ibias dout vdd vdds 0 column
++ pre_b pre_b we din pae sae rst_b ibias dout vdd vdds 0 column
 cload dout 0 10f
 
 * read current probe: a cell on the same word line with its bitlines held at vdd

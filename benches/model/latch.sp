@@ -32,10 +32,11 @@ vsae sae_in 0 pwl(0 0 2.1n 0 2.15n {vdd} 3.3n {vdd} 3.35n 0 6.1n 0 6.15n {vdd} 7
 vrst rst_b_in 0 pwl(0 0 0.3n 0 0.35n {vdd})
 xbuf_sae sae sae_in vdl 0 sg13g2_buf_4
 xbuf_pae pae vdl vdl 0 sg13g2_buf_4
+xbuf_pre pre_b vdl vdl 0 sg13g2_buf_4
 xbuf_rst rst_b rst_b_in vdl 0 sg13g2_buf_4
 
 * sense path and its load, as in the column
-xcore bl blb ibias pae sae outp outn vdds 0 sense_core
+xcore bl blb ibias pae sae pre_b outp outn vdds 0 sense_core
 xout outn outp rst_b dout vdds 0 output_latch
 xdout_load q_load qn_load 0 dout vdl vdl 0 sg13g2_dfrbp_1
 cdout dout 0 10f

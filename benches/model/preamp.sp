@@ -18,10 +18,11 @@ vblb_source blb_source 0 dc {vdd-split} ac 0.5 180
 rbl bl_source bl 1k
 rblb blb_source blb 1k
 
-* tail on, latch in reset
+* tail on, equalizers off, latch in reset
 xbuf_pae pae vdl vdl 0 sg13g2_buf_4
+xbuf_pre pre_b vdl vdl 0 sg13g2_buf_4
 xbuf_sae sae 0 vdl 0 sg13g2_buf_4
-xcore bl blb ibias pae sae outp outn vdds 0 sense_core
+xcore bl blb ibias pae sae pre_b outp outn vdds 0 sense_core
 
 * output latch load, held in reset
 xout outn outp 0 dout vdl 0 output_latch

@@ -6,7 +6,7 @@ rdiode IBIAS VSS 50k
 rtie IBIAS VBN 1k
 .ends bias
 
-.subckt preamp INP INN OUTP OUTN VBN PAE VDD VSS
+.subckt preamp INP INN OUTP OUTN VBN PAE PRE_B VDD VSS
 
 * pair source follows the input common mode
 bcs cs VSS v = (v(INP) + v(INN))/2 - {pair_vgs}
