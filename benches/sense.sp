@@ -61,10 +61,10 @@ cdout dout 0 10f
 .ic v(xload.xcell12.qb)={vdd} v(xload.xcell13.qb)={vdd} v(xload.xcell14.qb)={vdd} v(xload.xcell15.qb)={vdd}
 
 .control
-save v(vdd) v(sae) v(outp) v(outn) v(bl) v(blb) v(bl_source) v(blb_source) v(dout)
-tran 2p 9.5n
+save v(vdd) v(sae) v(outp) v(outn) v(bl) v(blb) v(bl_source) v(blb_source) v(dout) v(xcore.iso) v(xcore.saed)
+tran 2p 10.2n
 set wr_singlescale
 set wr_vecnames
-wrdata sense.dat v(vdd) v(sae) v(outp) v(outn) v(bl) v(blb) v(bl_source) v(blb_source) v(dout)
+wrdata sense.dat v(vdd) v(sae) v(outp) v(outn) v(bl) v(blb) v(bl_source) v(blb_source) v(dout) v(xcore.iso) v(xcore.saed)
 .endc
 .end

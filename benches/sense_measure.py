@@ -4,7 +4,8 @@
 The deck fires SAE twice with the bitlines floating: first with BL above BLB, so
 OUTN must fall, then with BLB above BL, so OUTP must fall. The split sources
 stay connected to the bitlines until the gates open, so their levels are the
-intended bitline levels.
+intended bitline levels. ISO is the isolation switches' gate and SAED the
+latch enable, both inside the core.
 """
 
 import os
@@ -15,6 +16,9 @@ from column_measure import column, crossings, read_table, value_at
 KICKBACK_WINDOW = 1.0e-9
 SAE_EDGE = 50e-12
 DECISION_WINDOW = 1.3e-9
+ENABLE_WINDOW = 1.0e-9
+ISO = "v(xcore.iso)"
+SAED = "v(xcore.saed)"
 
 
 def decision(columns, falls, holds, edge, level, window=DECISION_WINDOW):
@@ -28,6 +32,34 @@ def decision(columns, falls, holds, edge, level, window=DECISION_WINDOW):
     if wrong and wrong[0] < fall[0]:
         raise ValueError(f"wrong decision at {edge * 1e9:.3f} ns: {holds} fell first")
     return fall[0]
+
+
+def first_after(time, wave, level, direction, edge, window=ENABLE_WINDOW, name="wave"):
+    found = [t for t in crossings(time, wave, level, direction) if edge <= t < edge + window]
+    if not found:
+        sense = "rose" if direction > 0 else "fell"
+        raise ValueError(f"{name} did not cross half supply within {window * 1e9:.1f} ns after SAE {sense} at {edge * 1e9:.3f} ns")
+    return found[0]
+
+
+def enable_order(columns, half):
+    """SAE to SAED on each rise, and the margins by which the switches open before
+    the latch fires (ISO before SAED on the rise) and the latch resets before they
+    reconnect (SAED before ISO on the fall); a reversed order gives a negative margin."""
+    time = column(columns, "time")
+    sae, iso, saed = column(columns, "v(sae)"), column(columns, ISO), column(columns, SAED)
+    rises, falls = crossings(time, sae, half, +1), crossings(time, sae, half, -1)
+    if len(falls) != len(rises):
+        raise ValueError(f"sense enable rose {len(rises)} times and fell {len(falls)} times")
+    enable, rise_margin, fall_margin = [], [], []
+    for edge in rises:
+        saed_rise = first_after(time, saed, half, +1, edge, name="SAED")
+        enable.append(saed_rise - edge)
+        rise_margin.append(saed_rise - first_after(time, iso, half, +1, edge, name="ISO"))
+    for edge in falls:
+        saed_fall = first_after(time, saed, half, -1, edge, name="SAED")
+        fall_margin.append(first_after(time, iso, half, -1, edge, name="ISO") - saed_fall)
+    return max(enable), min(rise_margin), min(fall_margin)
 
 
 def measure(columns):
@@ -61,11 +93,15 @@ def measure(columns):
         # common mode as sense enable starts to rise, against the sources'
         cm_errors.append(abs(sum(levels) - sum(intended)) / 2)
 
+    enable, rise_margin, fall_margin = enable_order(columns, half)
     return {
         "delay_ps": max(delays) * 1e12,
         "kickback_mv": max(kicks) * 1e3,
         "dout_ps": max(outputs) * 1e12,
         "cm_error_mv": max(cm_errors) * 1e3,
+        "enable_ps": enable * 1e12,
+        "order_rise_ps": rise_margin * 1e12,
+        "order_fall_ps": fall_margin * 1e12,
     }
 
 

@@ -15,8 +15,12 @@ STEP = 5e-12
 SAE = (2.2e-9, 5.7e-9)
 
 
-def waveforms(delays=(100e-12, 150e-12), kick=(0.012, 0.004), swap=False, dout_ok=True, lift=((0, 0), (0, 0)), level=VDD):
+def waveforms(delays=(100e-12, 150e-12), kick=(0.012, 0.004), swap=False, dout_ok=True, lift=((0, 0), (0, 0)), level=VDD,
+              iso=((40e-12, 90e-12), (40e-12, 90e-12)), saed=((80e-12, 50e-12), (80e-12, 50e-12))):
     """Two decisions: OUTN falls first, then OUTP, each after its delay; BL dips by kick[0], BLB by kick[1].
+
+    ISO rises iso[k][0] after SAE rises and falls iso[k][1] after it falls, and SAED
+    the same with saed[k].
 
     The sources hold BL at level and BLB 50 mV below. From 300 ps before decision k
     on, BL sits lift[k][0] and BLB lift[k][1] away from their sources.
@@ -41,10 +45,14 @@ def waveforms(delays=(100e-12, 150e-12), kick=(0.012, 0.004), swap=False, dout_o
             wave = [v + offsets[line] if edge - 0.3e-9 <= t < edge + 1.4e-9 else v for t, v in zip(time, wave)]
         return wave
 
+    def enable(delays):
+        return [max(a, b) for a, b in zip(*(high_between(edge + rise, edge + 1.4e-9 + fall) for edge, (rise, fall) in zip(SAE, delays)))]
+
     return {
         "time": time, "v(vdd)": [VDD] * count, "v(sae)": sae, "v(outp)": outp, "v(outn)": outn,
         "v(bl)": dipped(0, kick[0]), "v(blb)": dipped(1, kick[1]),
         "v(bl_source)": [level] * count, "v(blb_source)": [level - 0.05] * count, "v(dout)": dout,
+        "v(xcore.iso)": enable(iso), "v(xcore.saed)": enable(saed),
     }
 
 
@@ -80,6 +88,40 @@ def test_common_mode_error_against_the_sources():
 def test_larger_common_mode_error_in_either_decision():
     assert sense_measure.measure(waveforms(lift=((0.002, 0.002), (-0.007, -0.007))))["cm_error_mv"] == pytest.approx(7, abs=0.05)
     assert sense_measure.measure(waveforms(lift=((-0.007, -0.007), (0.002, 0.002))))["cm_error_mv"] == pytest.approx(7, abs=0.05)
+
+
+def test_enable_order_known_answers():
+    figures = sense_measure.measure(waveforms())
+    assert figures["enable_ps"] == pytest.approx(80, abs=6)
+    assert figures["order_rise_ps"] == pytest.approx(40, abs=6)
+    assert figures["order_fall_ps"] == pytest.approx(40, abs=6)
+
+
+def test_reversed_order_gives_negative_margins():
+    figures = sense_measure.measure(waveforms(iso=((90e-12, 40e-12),) * 2, saed=((60e-12, 70e-12),) * 2))
+    assert figures["order_rise_ps"] == pytest.approx(-30, abs=6)
+    assert figures["order_fall_ps"] == pytest.approx(-30, abs=6)
+
+
+def test_slower_enable_and_thinner_margins_in_either_decision():
+    slow = ((40e-12, 90e-12), (40e-12, 200e-12))
+    late = ((80e-12, 50e-12), (220e-12, 50e-12))
+    for iso, saed in ((slow, late), (slow[::-1], late[::-1])):
+        figures = sense_measure.measure(waveforms(iso=iso, saed=saed))
+        assert figures["enable_ps"] == pytest.approx(220, abs=6)
+        assert figures["order_rise_ps"] == pytest.approx(40, abs=6)
+        assert figures["order_fall_ps"] == pytest.approx(40, abs=6)
+
+
+def test_missing_or_stuck_enable_fails():
+    columns = waveforms()
+    del columns["v(xcore.iso)"]
+    with pytest.raises(ValueError, match="iso"):
+        sense_measure.measure(columns)
+    columns = waveforms()
+    columns["v(xcore.saed)"] = [0.0] * len(columns["time"])
+    with pytest.raises(ValueError, match="SAED"):
+        sense_measure.measure(columns)
 
 
 def test_missing_source_fails():
