@@ -6,7 +6,7 @@ RTL := rtl/sequencer.sv
 TB := tb/column_top.sv tb/pattern.sv
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all rtl gds core-png sim check signoff crossings offset-corners model-params model-record flow plots clean
+.PHONY: all rtl gds core-png sim check signoff crossings offset-corners offset-pooled model-params model-record flow plots clean
 
 all: rtl gds
 
@@ -46,6 +46,17 @@ crossings: gds
 # offset samples at the corners that ci leaves out
 offset-corners: gds
 	$(SIGNOFF) sim signoff/column.toml offset --corner ss_cold,sf_cold,fs_hot --samples 30 -j $(JOBS) --out build/offset-corners
+
+# offset sigma at ff_hot pooled over ci's draw and two more, outside ci
+# --seed N draws samples N * 10000 + 1 onward, so seeds 1 and 2 repeat none of ci's samples 1 to 30.
+# A draw with an unmet row is still pooled, and the target fails afterwards.
+offset-pooled: gds
+	status=0; \
+	for seed in 1 2; do \
+		$(SIGNOFF) sim signoff/column.toml offset --corner ff_hot --samples 30 --seed $$seed -j $(JOBS) --out build/offset-pooled/seed$$seed || status=1; \
+	done; \
+	python3 benches/offset_pool.py --corner ff_hot $(OFFSET_VALUES) build/offset-pooled/seed1/spec/values.csv build/offset-pooled/seed2/spec/values.csv || status=1; \
+	exit $$status
 
 # typical model parameters for the logic bench, from the model bench at tt
 model-params: gds

@@ -38,9 +38,10 @@ xbuf_rst rst_b rst_b_in vdl 0 sg13g2_buf_4
 xtg_bl bl_source bl gate gate_b vdl 0 bitline_tg
 xtg_blb blb_source blb gate gate_b vdl 0 bitline_tg
 
-* precharge before each decision, as in the column: the equalizers hold the pair
-* gates and the preamplifier outputs together and release a clock before sae
-vpre pre_b_in 0 pwl(0 0 1.0n 0 1.05n {vdd} 3.6n {vdd} 3.65n 0 6.6n 0 6.65n {vdd})
+* precharge after the first decision's reset, as in the column
+* The equalizers release 3 ns before the second decision, so the preamplifier
+* has settled on its split there as it has on the first one's.
+vpre pre_b_in 0 pwl(0 {vdd} 3.6n {vdd} 3.65n 0 4.6n 0 4.65n {vdd})
 xbuf_pre pre_b pre_b_in vdl 0 sg13g2_buf_4
 
 * bitlines and the sense path

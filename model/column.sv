@@ -6,6 +6,7 @@ module column #(
 ) (
     input  logic [15:0] wl,
     input  logic        pre_b,
+    input  logic        pre_bs,
     input  logic        we,
     input  logic        din,
     input  logic        pae,
@@ -66,7 +67,7 @@ module column #(
 
     // warnings, counted for the testbenches
     int warnings = 0;
-    logic [5:0] raised = '0;
+    logic [7:0] raised = '0;
 
     localparam int UNKNOWN_CONTROL = 0;
     localparam int WORD_LINES = 1;
@@ -74,6 +75,8 @@ module column #(
     localparam int WRITE_DATA = 3;
     localparam int SENSE_WITHOUT_PREAMP = 4;
     localparam int BIAS_OFF = 5;
+    localparam int PRECHARGE_APART = 6;
+    localparam int SENSE_EQUALIZED = 7;
 
     initial begin
         bl = 0.0;
@@ -141,13 +144,18 @@ module column #(
             preamp_target = itail * RLOAD * $tanh(split_in / (2.0 * N_SLOPE * VT));
         else
             preamp_target = 0.0;
-        preamp_out += (preamp_target - preamp_out) * STEP * 1e-9 / TAU_PREAMP;
+
+        // equalizers short the outputs while PRE_BS is low
+        if (pre_bs === 1'b0)
+            preamp_out = 0.0;
+        else
+            preamp_out += (preamp_target - preamp_out) * STEP * 1e-9 / TAU_PREAMP;
     end
 
     // control checks
     // Each change is checked half a step later, so that controls which switch together at a
     // clock edge are not taken for an overlap. Glitches shorter than that are not seen.
-    always @(wl, pre_b, we, din, pae, sae, rst_b, ibias)
+    always @(wl, pre_b, pre_bs, we, din, pae, sae, rst_b, ibias)
         fork
             begin
                 #(STEP / 2.0);
@@ -198,7 +206,7 @@ module column #(
         int high;
         logic any_unknown, precharge, preamp_bad;
         high = 0;
-        any_unknown = unknown(pre_b) || unknown(we) || unknown(pae) || unknown(sae) || unknown(rst_b);
+        any_unknown = unknown(pre_b) || unknown(pre_bs) || unknown(we) || unknown(pae) || unknown(sae) || unknown(rst_b);
         for (int row = 0; row < 16; row++)
             if (wl[row] === 1'b1)
                 high++;
@@ -206,7 +214,8 @@ module column #(
                 any_unknown = 1'b1;
 
         state(UNKNOWN_CONTROL, any_unknown,
-              $sformatf("control unknown: wl %b pre_b %b we %b pae %b sae %b rst_b %b", wl, pre_b, we, pae, sae, rst_b));
+              $sformatf("control unknown: wl %b pre_b %b pre_bs %b we %b pae %b sae %b rst_b %b",
+                        wl, pre_b, pre_bs, we, pae, sae, rst_b));
         state(WORD_LINES, high > 1, $sformatf("word lines %b high together; their words unknown", wl));
         state(WORD_LINE_IN_PRECHARGE, wl !== '0 && pre_b !== 1'b1,
               $sformatf("word lines %b with PRE_B %b; their words unknown", wl, pre_b));
@@ -217,6 +226,10 @@ module column #(
         state(BIAS_OFF, pae === 1'b1 && ibias < IBIAS_FLOOR * IBIAS_NOMINAL,
               $sformatf("IBIAS %.2f uA with PAE high, below %.0f %% of nominal; reads unknown",
                         1e6 * ibias, 100.0 * IBIAS_FLOOR));
+        state(PRECHARGE_APART, !unknown(pre_b) && !unknown(pre_bs) && pre_bs !== pre_b,
+              $sformatf("PRE_BS %b apart from PRE_B %b", pre_bs, pre_b));
+        state(SENSE_EQUALIZED, sae === 1'b1 && pre_bs !== 1'b1 && pending,
+              $sformatf("SAE high with PRE_BS %b before the latch decided; DOUT unknown", pre_bs));
 
         // cells
         for (int row = 0; row < 16; row++) begin
@@ -236,11 +249,15 @@ module column #(
         end
 
         // bitlines: a clean precharge restores them, anything unknown on them spoils them
+        // While SAE is low, PRE_BS low pulls the bitlines together through the switches
+        // and the pair-gate equalizers by an amount that the model does not know.
         precharge = pre_b === 1'b0 && wl === '0 && we === 1'b0;
         if (precharge) begin
             bitlines_known = 1'b1;
             cell_on_bitlines = 1'b0;
         end else if (any_unknown || high > 1 || (we === 1'b1 && unknown(din)))
+            bitlines_known = 1'b0;
+        else if (pre_bs === 1'b0 && sae === 1'b0)
             bitlines_known = 1'b0;
         else if (pre_b === 1'b1 && we === 1'b0)
             for (int row = 0; row < 16; row++)
@@ -248,7 +265,7 @@ module column #(
                     bitlines_known = 1'b0;
 
         // preamplifier: settled a while after its tail, bias and inputs are legal again
-        preamp_bad = unknown(pae) || (pae === 1'b1 && (ibias < IBIAS_FLOOR * IBIAS_NOMINAL || !bitlines_known));
+        preamp_bad = unknown(pae) || unknown(pre_bs) || (pae === 1'b1 && (ibias < IBIAS_FLOOR * IBIAS_NOMINAL || !bitlines_known));
         if (preamp_bad)
             preamp_disturbed = 1'b1;
         else if (preamp_disturbed) begin
@@ -257,7 +274,7 @@ module column #(
         end
 
         // sense latch and output latch
-        if (pending && sae === 1'b1 && pae !== 1'b1)
+        if (pending && sae === 1'b1 && (pae !== 1'b1 || pre_bs !== 1'b1))
             decision_legal = 1'b0;
         if (unknown(sae) && rst_b === 1'b1)
             dout = 1'bx;
@@ -319,6 +336,9 @@ module column #(
         legal = 1'b1;
         if (pae !== 1'b1) begin
             warn($sformatf("SAE rose with PAE %b; DOUT unknown", pae));
+            legal = 1'b0;
+        end else if (pre_bs !== 1'b1) begin
+            warn($sformatf("SAE rose with PRE_BS %b, the equalizers shorting the split; DOUT unknown", pre_bs));
             legal = 1'b0;
         end else if (!bitlines_known) begin
             warn("SAE rose on unknown bitlines (unknown control, cell or data since the last precharge); DOUT unknown");

@@ -25,7 +25,7 @@ module logic_tb;
     );
 
     column model (
-        .wl(wl), .pre_b(pre_b), .we(we), .din(din_q), .pae(pae), .sae(sae), .rst_b(rst_b),
+        .wl(wl), .pre_b(pre_b), .pre_bs(pre_b), .we(we), .din(din_q), .pae(pae), .sae(sae), .rst_b(rst_b),
         .ibias(ibias), .vdd(vdd), .vdds(vdds), .dout(dout)
     );
 

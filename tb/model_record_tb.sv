@@ -23,7 +23,7 @@ module model_record_tb;
 
     for (genvar index = 0; index < READS; index++) begin : columns
         column #(.OFFSET(1e-9 * $signed(OFFSET_NV[32 * index +: 32]))) dut (
-            .wl(wl), .pre_b(pre_b), .we(we), .din(data[index]), .pae(pae), .sae(sae), .rst_b(rst_b),
+            .wl(wl), .pre_b(pre_b), .pre_bs(pre_b), .we(we), .din(data[index]), .pae(pae), .sae(sae), .rst_b(rst_b),
             .ibias(ibias), .vdd(vdd), .vdds(vdds), .dout(dout[index])
         );
 

@@ -16,7 +16,7 @@ module model_sense_tb;
     logic        dout;
 
     column dut (
-        .wl(wl), .pre_b(pre_b), .we(we), .din(din), .pae(pae), .sae(sae), .rst_b(rst_b),
+        .wl(wl), .pre_b(pre_b), .pre_bs(pre_b), .we(we), .din(din), .pae(pae), .sae(sae), .rst_b(rst_b),
         .ibias(ibias), .vdd(vdd), .vdds(vdds), .dout(dout)
     );
 

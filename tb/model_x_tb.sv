@@ -14,8 +14,12 @@ module model_x_tb;
     real         vdds = SUPPLY;
     logic        dout;
 
+    // PRE_BS follows PRE_B unless a case drives it apart
+    logic        apart = 1'b0, pre_bs_apart = 1'b0;
+    wire         pre_bs = apart ? pre_bs_apart : pre_b;
+
     column dut (
-        .wl(wl), .pre_b(pre_b), .we(we), .din(din), .pae(pae), .sae(sae), .rst_b(rst_b),
+        .wl(wl), .pre_b(pre_b), .pre_bs(pre_bs), .we(we), .din(din), .pae(pae), .sae(sae), .rst_b(rst_b),
         .ibias(ibias), .vdd(vdd), .vdds(vdds), .dout(dout)
     );
 
@@ -44,6 +48,7 @@ module model_x_tb;
     task automatic start(input string name);
         {wl, we, din, sae} = '0;
         pre_b = 1'b0;
+        apart = 1'b0;
         pae = 1'b1;
         ibias = IBIAS_NOMINAL;
         rst_b = 1'b0;
@@ -279,6 +284,79 @@ module model_x_tb;
         #2.0;
         read_word(3);
         check("ibias restored: DOUT", dout, 1'b1);
+
+        // unknown sense precharge during precharge, then a read before the preamplifier settled
+        start("sense precharge unknown");
+        write_word(3, 1'b1);
+        apart = 1'b1;
+        pre_bs_apart = 1'bx;
+        #1.0;
+        apart = 1'b0;
+        read_word(3);
+        check("pre_bs x: DOUT", dout, 1'bx);
+        check_warned("pre_bs x");
+
+        // unknown sense precharge while the word line is high
+        start("sense precharge unknown in a read");
+        write_word(3, 1'b1);
+        apart = 1'b1;
+        pre_bs_apart = 1'bx;
+        develop(3);
+        pre_bs_apart = 1'b1;
+        sae = 1'b1;
+        #1.0;
+        check("pre_bs x in a read: DOUT", dout, 1'bx);
+        check_warned("pre_bs x in a read");
+        end_read();
+
+        // SAE rises as the equalizers short the split
+        start("sense with the equalizers on");
+        write_word(3, 1'b1);
+        develop(3);
+        apart = 1'b1;
+        pre_bs_apart = 1'b0;
+        sae = 1'b1;
+        #1.0;
+        check("sae with pre_bs low: DOUT", dout, 1'bx);
+        check_warned("sae with pre_bs low");
+        end_read();
+
+        // equalizers on before the decision
+        start("equalizers on before the decision");
+        write_word(3, 1'b1);
+        develop(3);
+        apart = 1'b1;
+        pre_bs_apart = 1'b1;
+        sae = 1'b1;
+        #0.01 pre_bs_apart = 1'b0;
+        #1.0;
+        check("pre_bs low before the decision: DOUT", dout, 1'bx);
+        check_warned("pre_bs low before the decision");
+        end_read();
+
+        // equalizers on while the word line develops the split, off again before SAE
+        start("equalizers on in a read");
+        write_word(3, 1'b1);
+        apart = 1'b1;
+        pre_bs_apart = 1'b0;
+        develop(3);
+        pre_bs_apart = 1'b1;
+        sae = 1'b1;
+        #1.0;
+        check("pre_bs low in a read: DOUT", dout, 1'bx);
+        check_warned("pre_bs low in a read");
+        end_read();
+
+        // equalizers off through a precharge: a warning, and the read that follows is legal
+        start("equalizers off in precharge");
+        write_word(3, 1'b1);
+        apart = 1'b1;
+        pre_bs_apart = 1'b1;
+        #1.0;
+        apart = 1'b0;
+        check_warned("pre_bs high in precharge");
+        read_word(3);
+        check("pre_bs high in precharge: DOUT of the next read", dout, 1'b1);
 
         // write overlap shorter than the write time
         start("short write");
