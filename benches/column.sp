@@ -87,12 +87,14 @@ cload dout 0 10f
 
 .control
 save v(vdd) v(clk) v(dout) v(xdut.bl) v(xdut.blb) i(vsense) i(vpae_pin) i(vsae_pin) i(vrst_b_pin) i(vpre_bs_pin)
++ v(xdut.xcore.pairp) v(xdut.xcore.pairn)
 + v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
 + v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
 tran 5p 103n
 set wr_singlescale
 set wr_vecnames
 wrdata column.dat v(vdd) v(clk) v(dout) v(xdut.bl) v(xdut.blb) i(vsense) i(vpae_pin) i(vsae_pin) i(vrst_b_pin) i(vpre_bs_pin)
++ v(xdut.xcore.pairp) v(xdut.xcore.pairn)
 + v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
 + v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
 .endc

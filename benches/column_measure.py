@@ -140,6 +140,8 @@ def measure(columns):
     # word-line coupling lifts both bitlines as it rises, so the restore is judged just before
     ahead = [t - PRECHARGE_LEAD for t in read_rise]
     precharge = max(supply - min(value_at(time, bl, t), value_at(time, blb, t)) for t in ahead)
+    pairp, pairn = column(columns, "v(xdut.xcore.pairp)"), column(columns, "v(xdut.xcore.pairn)")
+    pair = max(abs(value_at(time, pairp, t) - value_at(time, pairn, t)) for t in ahead)
 
     figures = {"errors": errors}
     if not missing:
@@ -147,6 +149,7 @@ def measure(columns):
         figures["clock_to_dout_ns"] = max(clock_to_dout) * 1e9
     figures["energy_fj"] = energy * 1e15
     figures["precharge_mv"] = precharge * 1e3
+    figures["pair_residue_mv"] = pair * 1e3
     return figures, missing
 
 

@@ -38,8 +38,22 @@ repeat 11
 end
 let search_offset = ($search_low + $search_high) / 2
 let search_edge = 0.995 * $search_range
+
+* with search_clip set, a threshold outside the range sets search_outside to 1 and
+* returns the nearer edge, so that the deck can print a failing figure itself
 if abs(search_offset) > search_edge
-  echo "offset_search: threshold outside the search range"
-  quit 1
+  if $?search_clip
+    set search_outside = 1
+    if search_offset > 0
+      let search_offset = $search_range
+    else
+      let search_offset = -$search_range
+    end
+  else
+    echo "offset_search: threshold outside the search range"
+    quit 1
+  end
+else
+  set search_outside = 0
 end
 set search_result = $&search_offset

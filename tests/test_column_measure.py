@@ -17,9 +17,11 @@ STEP = 10e-12
 CLOCK_LEAD = 0.15e-9
 
 
-def waveforms(access=1.2e-9, wrong=(), late=(), current=-20e-6, bl_low=0.0, enable=None):
+def waveforms(access=1.2e-9, wrong=(), late=(), current=-20e-6, bl_low=0.0, enable=None, pair=None):
     """Sixteen writes then sixteen reads, 3 ns an operation, read k's word line at 51.5 + 3k ns,
-    0.15 ns after the clock edge that starts cycle 1, so cycle 2 starts 0.85 ns after it."""
+    0.15 ns after the clock edge that starts cycle 1, so cycle 2 starts 0.85 ns after it.
+    pair maps a read to PAIRP - PAIRN over the 0.5 ns before its word line; the pair
+    gates part by 300 mV while every word line is high."""
     count = int(100e-9 / STEP) + 1
     time = [i * STEP for i in range(count)]
     columns = {"time": time, "v(vdd)": [VDD] * count, "i(vsense)": [current] * count}
@@ -49,6 +51,15 @@ def waveforms(access=1.2e-9, wrong=(), late=(), current=-20e-6, bl_low=0.0, enab
     columns["v(dout)"] = dout
     columns["v(xdut.bl)"] = [VDD - bl_low] * count
     columns["v(xdut.blb)"] = [VDD] * count
+
+    split = [0.0] * count
+    for word, value in (pair or {}).items():
+        rise = 51.5e-9 + 3e-9 * word
+        split = [value if rise - 0.5e-9 <= t < rise else level for t, level in zip(time, split)]
+    high = [any(columns[f"v(wl{word})"][i] > VDD / 2 for word in range(WORDS)) for i in range(count)]
+    split = [0.3 if on else level for on, level in zip(high, split)]
+    columns["v(xdut.xcore.pairp)"] = [VDD] * count
+    columns["v(xdut.xcore.pairn)"] = [VDD - level for level in split]
     return columns
 
 
@@ -70,6 +81,27 @@ def test_known_access_energy_and_precharge():
     # 20 uA at 1.2 V over one 3 ns read
     assert figures["energy_fj"] == pytest.approx(72.0, rel=0.02)
     assert figures["precharge_mv"] == pytest.approx(15.0, abs=0.5)
+
+
+def test_known_pair_residue_before_the_word_line():
+    figures, _ = column_measure.measure(waveforms(pair={word: 0.0004 for word in range(WORDS)}))
+    assert figures["pair_residue_mv"] == pytest.approx(0.4, abs=0.01)
+
+
+@pytest.mark.parametrize("word", [0, 15])
+def test_largest_pair_residue_in_either_order(word):
+    # the larger residue carries the other sign, so a signed maximum would miss it
+    residues = {other: 0.0002 for other in range(WORDS)}
+    residues[word] = -0.0009
+    figures, _ = column_measure.measure(waveforms(pair=residues))
+    assert figures["pair_residue_mv"] == pytest.approx(0.9, abs=0.01)
+
+
+def test_missing_pair_gate_waveform_fails():
+    columns = waveforms()
+    del columns["v(xdut.xcore.pairn)"]
+    with pytest.raises(ValueError):
+        column_measure.measure(columns)
 
 
 def test_slowest_read_sets_access_in_either_order():

@@ -1,5 +1,6 @@
 offset search on an ideal comparator with a known threshold
-* THRESHOLD is replaced by the test; MODE picks a healthy or an undecided output
+* THRESHOLD is replaced by the test; MODE picks a healthy or an undecided output;
+* CLIP becomes a line that sets search_clip, or nothing
 .param threshold=THRESHOLD
 vvdd vdd 0 1.2
 vbl_source bl 0 1.2
@@ -12,8 +13,12 @@ set search_stop = 10p
 set search_common = 1.1
 set search_range = 0.06
 set search_level = 0.72
+CLIP
 .include ../../benches/offset_search.ctl
 let offset_mv = 1000 * ($search_result)
 echo "offset_mv = $&offset_mv"
+if $?search_clip
+  echo "outside = $search_outside"
+end
 .endc
 .end
