@@ -11,10 +11,11 @@ import klayout.db as db
 # device sizes per instance: width and length in um, fingers
 SIZES = {
     "pair": (1.8, 0.18, 1),
-    "load": (1.33, 1.0, 1),
-    "tail": (2.0, 1.0, 1),
+    "load": (1.2, 1.0, 1),
+    "tail": (1.8, 1.0, 1),
     "diode": (2.0, 1.0, 1),
     "switch": (2.0, 0.13, 1),
+    "equalizer": (0.3, 0.13, 1),
     "latch_tail": (2.0, 0.13, 2),
     "latch_input": (6.0, 0.15, 6),
     "latch_cross": (4.0, 0.2, 4),
@@ -22,20 +23,18 @@ SIZES = {
     "antenna": (0.48, 0.48, 1),
     "isolation": (0.3, 0.13, 1),
     "isolation_dummy": (0.15, 0.13, 1),
-    "first_n": (0.3, 0.13, 1),
-    "first_p": (0.6, 0.13, 1),
-    "iso_n": (0.3, 0.13, 1),
-    "iso_p": (0.6, 0.13, 1),
-    "pass_n": (0.3, 0.13, 1),
-    "pass_p": (0.6, 0.13, 1),
-    "isob_n": (0.3, 0.13, 1),
-    "isob_p": (0.6, 0.13, 1),
-    "hold_n": (0.15, 0.13, 1),
-    "hold_p": (0.15, 0.13, 1),
-    "enable_n": (0.6, 0.13, 2),
-    "enable_p": (1.2, 0.13, 2),
-    "saed_n": (1.0, 0.13, 2),
-    "saed_p": (2.0, 0.13, 2),
+    "first_sae_n": (0.8, 0.13, 1),
+    "first_saed_n": (0.15, 0.13, 1),
+    "first_p": (2.0, 0.13, 2),
+    "iso_n": (0.6, 0.13, 2),
+    "iso_p": (2.4, 0.13, 2),
+    "pass_n": (0.6, 0.13, 1),
+    "pass_p": (1.2, 0.13, 1),
+    "enable_n": (3.2, 0.13, 2),
+    "enable_sae_p": (0.8, 0.13, 1),
+    "enable_iso_p": (0.3, 0.13, 1),
+    "saed_n": (1.2, 0.13, 4),
+    "saed_p": (4.0, 0.13, 4),
 }
 
 WIDTH = 6.2
@@ -207,8 +206,9 @@ def ntap(y):
     vdd_rails.append(y)
 
 
-vss_x = 0.26
-vdd_x = WIDTH - 0.26
+# supply straps on metal3 at the very edges, as far from the SAED lines as the stacks allow
+vss_x = 0.16
+vdd_x = WIDTH - 0.16
 vss_rails = []
 vdd_rails = []
 
@@ -225,11 +225,12 @@ hline("m2", 0, WIDTH, ibias_y, 0.3)
 # and the dummies get narrower fingers, so that T D T and both dummies fit the width.
 unit_w, unit_l, _ = SIZES["diode"]
 half = unit_w / 2
-tail_left = c - half / 2 - 0.21 - half
+tail_half = finger("tail")[0] / 2
+tail_left = c - half / 2 - 0.21 - tail_half
 dummy_finger = 0.5
 dummy_left = tail_left - 0.56 - dummy_finger
 tail_x = tail_left + 0.2
-cs_x = tail_left + half - 0.2
+cs_x = tail_left + tail_half - 0.2
 src_x = c - 0.3
 ibias_x = c + 0.3
 
@@ -271,7 +272,7 @@ rows_top = row_a + unit_h
 for y in (row_b, row_a):
     unit(2 * dummy_finger, unit_l, dummy_left, y)
     unit(2 * dummy_finger, unit_l, mirror(dummy_left + dummy_finger), y)
-    for x, name in ((tail_left, "tail"), (c - half / 2, "diode"), (mirror(tail_left + half), "tail")):
+    for x, name in ((tail_left, "tail"), (c - half / 2, "diode"), (mirror(tail_left + tail_half), "tail")):
         stripes = unit(*finger(name), x, y)
     for x in (tail_x, mirror(tail_x), src_x):
         via1(x, stripes[0])
@@ -306,6 +307,7 @@ vline("m1", vbn_x, switch_y, vbn_y, 0.16)
 ptap(rows_top + 1.0)
 
 # sense latch, pmos half: reset row and cross-coupled pmos
+sae_x = 0.97
 ntap(vss_rails[-1] + 1.5)
 cross_w, cross_l = finger("latch_cross")
 cross_span = span(cross_l, 4)
@@ -339,7 +341,7 @@ for sign in (-1, 1):
     # reset gates to SAED, sources to the rail
     # The SAED line stops short of the centre so that the common-source lines
     # cross no SAED metal on their way up.
-    hline("m2", drain - sign * 0.3, c + sign * (c - 0.5), sae_y, 0.3)
+    hline("m2", drain - sign * 0.3, c + sign * (c - sae_x + 0.145), sae_y, 0.3)
     gate_bar(reset_gates, reset_y, sae_y)
     box("poly", drain, sae_y - 0.15, reset_columns[1], sae_y + 0.15)
     contact(drain, sae_y)
@@ -479,7 +481,6 @@ gate_bar(tail_gates, tail_y + tail_w, sae_bar)
 # edges, clear of the output crossover on the centre line, and reaches the tail
 # gates on poly, which passes far below the metal3 of the common source and the
 # latch inputs
-sae_x = 0.78
 hline("poly", sae_x, mirror(sae_x), sae_bar, 0.2)
 for x in (sae_x, mirror(sae_x)):
     vline("m3", x, sae_y, sae_bar, 0.2)
@@ -573,6 +574,7 @@ for x in (c - row_span / 2 - 0.21 - dummy_span, c + row_span / 2 + 0.21):
 load_w, load_l = finger("load")
 load_y = rail + 0.9
 load_mid = load_y + load_w / 2
+sources = []
 for x in (prep_x, pren_x):
     left = x < c
     columns, gates = mos("pmos", "load", 1, 0.35 if left else WIDTH - 0.35 - span(load_l, 1), load_y)
@@ -580,155 +582,211 @@ for x in (prep_x, pren_x):
     gate_bar(gates, load_y, load_y - 0.33)
     contact(middle(gates[0]), load_y - 0.33)
     vline("m1", middle(gates[0]), rail, load_y - 0.33, 0.26)
-    vline("m1", source, load_y, load_y + load_w + 1.0, 0.16)
+    sources.append(source)
     via1(drain, load_mid)
     via2(x, load_mid)
     box("m2", min(drain, x) - 0.145, load_mid - 0.25, max(drain, x) + 0.145, load_mid + 0.25)
     vline("m3", x, input_near - 0.145, load_mid, 0.2)
-ntap(load_y + load_w + 1.24)
+
+# equalizers on the centre line, between the bitline diodes and the well tie
+# Each equalizer is one finger in two rows astride the centre line, its left
+# column on the P side and its right one on the N side, so that the pair's
+# swapped source and drain are drawn as one mirror-symmetric device.
+eq_w, eq_l = finger("equalizer")
+eq_x = c - span(eq_l, 1) / 2
+eq_h = 2 * eq_w + ROW_GAP
+eq_y = pair_top + 2.39
+eq_in_y = eq_y + eq_h + ROW_GAP
+(prep_eq, pren_eq), eq_gates = double_row("pmos", "equalizer", 1, eq_x, eq_y)
+double_row("pmos", "equalizer", 1, eq_x, eq_in_y)
+
+# outputs into the loads' drain straps, pair gates into their lines
+eq_out_y = load_mid - 0.2
+eq_in_mid = eq_in_y + eq_h / 2
+for x, load_x, line_x in ((prep_eq, prep_x, inp_x), (pren_eq, pren_x, inn_x)):
+    via1(x, eq_out_y)
+    hline("m2", x, load_x, eq_out_y, 0.2)
+    via1(x, eq_in_mid)
+    hline("m2", x, line_x, eq_in_mid, 0.29)
+    via2(line_x, eq_in_mid)
+
+# PRE_B across the whole width above the equalizers, contacted on the centre line
+eq_top = eq_in_y + eq_h
+pre_y = eq_top + 0.33
+gate_bar(eq_gates, eq_top, pre_y)
+contact(c, pre_y)
+via1(c, pre_y, narrow=True)
+hline("m1", c - 0.2, c + 0.2, pre_y, 0.26)
+hline("m2", 0, WIDTH, pre_y, 0.2)
+box("psd", inp_x - 0.64, eq_y - 0.3, inn_x + 0.64, eq_top + 0.3)
+
+ntap(max(load_y + load_w + 1.24, pre_y + 0.8))
+for x in sources:
+    vline("m1", x, load_y, vdd_rails[-1], 0.16)
 box("nwell", 0, rail + 0.45, WIDTH, vdd_rails[-1] + 0.74)
 
-# timing chain of the isolation switches, three cells a side
-# SAE comes in on the left, where the first inverter, the pass gate and the
-# ISOB inverter make ISO and ISOB; the hold pair, the enable inverter and the
-# SAED driver stand on the right. ISO and ISOB reach the right side only
-# through the switch gates, so no chain wiring crosses the pair gate lines.
+# timing chain of the isolation switches
+# The SAED driver stands on the centre line, with the NOR that makes first on
+# its left and the NAND that makes enable_b on its right. Above the substrate
+# tie the pass gate that makes ISOB stands on the left and the ISO inverter on
+# the right. SAE crosses both pair gate lines once, straight, and first crosses
+# in metal1 under the VDD plate.
 y0 = vdd_rails[-1]
-ptap(y0 + 1.3)
-y6 = y0 + 1.85
-y5 = y6 + 1.8
-ntap(y5 + 1.95)
-y4 = y5 + 2.9
-y3 = y4 + 1.8
-ptap(y3 + 0.85)
-y2 = y3 + 1.4
-y1 = y2 + 1.5
-box("nwell", 0, y5 - 0.5, WIDTH, y4 + 1.0)
-right = WIDTH - 0.4
+p1 = y0 + 0.95
+p1_top = p1 + finger("enable_sae_p")[0] + 0.25 + finger("enable_iso_p")[0]
+saed_y = p1_top + 0.335
+join_y = saed_y + 0.47
+upper_y = join_y + 0.44
+n1 = upper_y + 0.33
+n1_top = n1 + finger("enable_n")[0]
+ptap(n1_top + 0.55)
+chain_tie = vss_rails[-1]
+n2 = chain_tie + 0.55
+n2_top = n2 + finger("pass_n")[0]
+tie_low = n2_top + 0.33
+first_y = tie_low + 0.5
+tie_high = first_y + 0.47
+p2 = tie_high + 0.33
+p2_top = p2 + finger("pass_p")[0]
+box("nwell", 0, y0, WIDTH, p1_top + 0.5)
 
 
-def chain_gates(gates, low, high):
+def poly_between(gates, low, high):
     for x1, x2 in gates:
         box("poly", x1, low, x2, high)
 
 
+# first = nor(sae, saed): series pmos, sae next to VDD and saed next to first
+nor_x = 0.31
+(nor_vdd, _, nor_first), nor_gates = mos("pmos", "first_p", 2, nor_x, p1)
+(nor_vss, first_x), _ = mos("nmos", "first_sae_n", 1, nor_x, n1)
+(_, nor_vss2), saed_gate = mos("nmos", "first_saed_n", 1, nor_x + pitch(finger("first_sae_n")[1]), n1)
+poly_between([nor_gates[0]], p1, n1)
+# the saed gates of the two rows sit 0.03 um apart, so they join on a wider bar
+poly_between([nor_gates[1]], p1, n1 - 0.18)
+box("poly", nor_gates[1][0], p1 + finger("first_p")[0] + 0.18, saed_gate[0][1], n1 - 0.1)
+vline("m1", nor_vdd, y0, p1, 0.16)
+for x in (nor_vss, nor_vss2):
+    vline("m1", x, n1, chain_tie, 0.16)
+route("m1", [(nor_first, p1), (nor_first, join_y), (first_x, join_y), (first_x, n1)], 0.16)
+contact(middle(nor_gates[0]), saed_y)
+sae_lane = middle(nor_gates[0]) - 0.095
+via1(sae_lane, saed_y)
+saed_contact = saed_gate[0][1] + 0.05
+contact(saed_contact, upper_y)
+
+# first leaves upwards between the nor's VSS columns
+first_lane = first_x + 0.16
+first_low = n1 + finger("first_sae_n")[0] + 0.2
+route("m1", [(first_x, n1), (first_x, first_low), (first_lane, first_low)], 0.16)
+via1(first_lane, first_low, narrow=True)
+
+# saed driver, four fingers astride the centre line
+_, saed_l = finger("saed_p")
+drv_columns, drv_gates = mos("pmos", "saed_p", 4, c - span(saed_l, 4) / 2, p1)
+mos("nmos", "saed_n", 4, c - span(saed_l, 4) / 2, n1)
+poly_between(drv_gates, p1, n1)
+for x in drv_columns[0::2]:
+    vline("m1", x, y0, p1, 0.16)
+    vline("m1", x, n1, chain_tie, 0.16)
+for x in drv_columns[1::2]:
+    vline("m1", x, p1, n1, 0.16)
+
+# saed out to both lines and back to the nor
+# The two stacks stand mirrored just outside the VDD plate.
+saed_stack = 1.9
+hline("m1", saed_stack, mirror(saed_stack), saed_y, 0.16)
+for x in (saed_stack, mirror(saed_stack)):
+    stack(x, saed_y)
+route("m1", [(saed_stack, saed_y), (saed_stack, upper_y), (saed_contact, upper_y)], 0.16)
+
+# enable_b = nand(sae, iso), iso next to the output in the nmos stack
+# The iso pmos stands above the sae one with its gate clear of that device's
+# diffusion, because the two widths cannot share a contact head.
+nand_x = 4.51
+(nand_vss, _, nand_out), nand_gates = mos("nmos", "enable_n", 2, nand_x, n1)
+sae_p_w, sae_p_l = finger("enable_sae_p")
+(nand_vdd, nand_eb), _ = mos("pmos", "enable_sae_p", 1, nand_x, p1)
+# the iso device's gate keeps the 0.07 um rule from the sae device's diffusion
+iso_p_x = nand_x + span(sae_p_l, 1) + 0.07 - 0.34
+iso_p_y = p1 + sae_p_w + 0.25
+(nand_eb2, nand_vdd2), iso_p_gate = mos("pmos", "enable_iso_p", 1, iso_p_x, iso_p_y)
+box("poly", nand_gates[0][0], p1, nand_gates[0][1], n1)
+poly_between(iso_p_gate, iso_p_y, n1 - 0.18)
+box("poly", nand_gates[1][0], iso_p_y + finger("enable_iso_p")[0] + 0.18, iso_p_gate[0][1], n1 - 0.17)
+vline("m1", nand_vdd, y0, p1, 0.16)
+vline("m1", nand_vdd2, y0, iso_p_y, 0.16)
+vline("m1", nand_vss, n1, chain_tie, 0.16)
+box("m1", nand_eb - 0.08, p1, nand_eb2 + 0.08, iso_p_y)
+enable_pad = mirror(saed_stack)
+box("poly", drv_gates[0][0], join_y - 0.1, enable_pad, join_y + 0.1)
+contact(enable_pad, join_y)
+route("m1", [(nand_eb2, iso_p_y), (nand_eb2, join_y), (enable_pad, join_y)], 0.16)
+route("m1", [(nand_eb2, join_y), (nand_out, join_y), (nand_out, n1)], 0.16)
+nand_sae = middle(nand_gates[0])
+contact(nand_sae, upper_y)
+via1(nand_sae, upper_y, narrow=True)
+box("m1", nand_vss - 0.06, upper_y - 0.13, nand_sae + 0.13, upper_y + 0.13)
+nand_iso = nand_gates[1][1] + 0.09
+box("poly", nand_gates[1][0], saed_y - 0.15, nand_iso + 0.15, saed_y + 0.15)
+contact(nand_iso, saed_y, narrow=True)
+via1(nand_iso, saed_y, narrow=True)
+box("m1", nand_iso - 0.105, saed_y - 0.145, nand_iso + 0.32, saed_y + 0.145)
+
 # pass gate: its gates tie to the rails, so its two devices share no gate
-pass_x = 0.62
-pass_columns, pass_gates = mos("nmos", "pass_n", 1, pass_x, y6)
-mos("pmos", "pass_p", 1, pass_x, y5)
-sae_lane = pass_columns[0]
-pass_link = pass_columns[1]
+pass_x = 0.98
+(pass_first, pass_isob), pass_gates = mos("nmos", "pass_n", 1, pass_x, n2)
+mos("pmos", "pass_p", 1, pass_x, p2)
 pass_gate = middle(pass_gates[0])
-tie_low = y6 + 0.3 + 0.35
-tie_high = y5 - 0.35
-box("poly", pass_gates[0][0], y6 + 0.3, pass_gates[0][1], tie_low)
-box("poly", pass_gates[0][0], tie_high, pass_gates[0][1], y5)
+box("poly", pass_gates[0][0], n2_top, pass_gates[0][1], tie_low)
+box("poly", pass_gates[0][0], tie_high, pass_gates[0][1], p2)
 contact(pass_gate, tie_low, narrow=True)
 contact(pass_gate, tie_high, narrow=True)
-vdd_lane = 2.2
-hline("m1", pass_gate - 0.08, vdd_lane, tie_low, 0.16)
-via1(vdd_lane, tie_low)
-vline("m2", vdd_lane, tie_low, vdd_rails[-1], 0.2)
-hline("m1", vss_x, pass_gate + 0.08, tie_high, 0.16)
+vdd_tap = 2.4
+hline("m1", pass_gate, vdd_tap, tie_low, 0.16)
+via1(vdd_tap, tie_low)
+hline("m1", vss_x, pass_gate, tie_high, 0.16)
 stack(vss_x, tie_high)
-for x in (sae_lane, pass_link):
-    via1(x, y6 + 0.15)
-    via1(x, y5 + 0.3)
-    vline("m2", x, y6 + 0.15, y5 + 0.3, 0.2)
-pass_lane = 1.74
-pass_y = (tie_low + tie_high) / 2
+vline("m1", vss_x, chain_tie, tie_high, 0.16)
+for x in (pass_first, pass_isob):
+    via1(x, n2 + finger("pass_n")[0] / 2)
+    via1(x, p2 + finger("pass_p")[0] / 2)
+vline("m2", first_lane, first_low, p2 + finger("pass_p")[0] / 2, 0.2)
 
-# saed driver
-saed_x = right - span(finger("saed_n")[1], 2)
-saed_columns, saed_gates = mos("nmos", "saed_n", 2, saed_x, y6)
-mos("pmos", "saed_p", 2, saed_x, y5)
-chain_gates(saed_gates, y6 + 0.5, y5)
-enable_pad = tie_high
-gate_bar(saed_gates, enable_pad, enable_pad)
-contact(saed_columns[1], enable_pad)
-via1(saed_columns[1], enable_pad)
-vline("m1", saed_columns[1], y6 + 0.5, vss_rails[-2], 0.16)
-vline("m1", saed_columns[1], y5 + 1.0, vdd_rails[-1], 0.16)
-saed_join = y6 + 0.8
-for x in (saed_columns[0], saed_columns[2]):
-    vline("m1", x, y6 + 0.5, y5, 0.16)
-    via1(x, saed_join)
-hline("m2", saed_columns[0], saed_columns[2], saed_join, 0.2)
-via2(mirror(sae_x), saed_join)
+# ISO inverter
+# the outer columns are VSS in the nmos and VDD in the pmos
+(iso_left, iso_out, iso_right), iso_gates = mos("nmos", "iso_n", 2, nand_x, n2)
+mos("pmos", "iso_p", 2, nand_x, p2)
+poly_between(iso_gates, n2, p2)
+for x in (iso_left, iso_right):
+    vline("m1", x, chain_tie, n2, 0.16)
+iso_vdd_y = p2_top + 0.3
+vline("m1", iso_left, p2_top, iso_vdd_y, 0.16)
+box("m1", iso_left - 0.08, iso_vdd_y - 0.08, vdd_x, iso_vdd_y + 0.08)
+box("m1", iso_right - 0.08, p2_top - 0.1, vdd_x, iso_vdd_y + 0.08)
+stack(vdd_x, iso_vdd_y)
+iso_pad = 4.35
+box("poly", iso_pad, first_y - 0.1, iso_gates[1][1], first_y + 0.1)
+contact(iso_pad, first_y)
+iso_low = n2 + finger("iso_n")[0] / 2
+via1(iso_out, iso_low)
+via1(iso_out, p2 + finger("iso_p")[0] / 2)
 
-# first and ISO inverters, sharing their supply column
-# One PCell of two fingers draws both devices, so they must keep one size.
-assert SIZES["first_n"] == SIZES["iso_n"] and SIZES["first_p"] == SIZES["iso_p"]
-first_columns, first_gates = mos("pmos", "first_p", 2, 0.4, y4)
-mos("nmos", "first_n", 2, 0.4, y3)
-chain_gates(first_gates, y4 + 0.6, y3)
-iso_column, supply_column, first_column = first_columns
-sae_pad = y4 + 0.6 + 0.35
-first_pad = y3 - 0.35
-contact(first_column - 0.37, sae_pad, narrow=True)
-via1(first_column - 0.37, sae_pad, narrow=True)
-box("m1", iso_column + 0.27, sae_pad - 0.145, first_column - 0.265, sae_pad + 0.145)
-contact(iso_column + 0.37, first_pad, narrow=True)
-hline("m1", iso_column + 0.37 - 0.08, first_column, first_pad, 0.16)
-for x in (iso_column, first_column):
-    vline("m1", x, y4 + 0.6, y3, 0.16)
-vline("m1", supply_column, vdd_rails[-1], y4, 0.16)
-vline("m1", supply_column, y3 + 0.3, vss_rails[-1], 0.16)
-hline("m2", 0, first_column - 0.37, sae_pad, 0.2)
-route("m2", [(sae_lane, y6 + 0.15), (sae_lane, sae_pad)], 0.2)
-sae_pin_y = sae_pad
+# first across the centre line in metal1 under the plate
+# The lane runs on past the ISO inverter's contact to the mirror of its left
+# end, because first falls while the switches still conduct.
+via1(first_lane, first_y)
+hline("m1", first_lane, mirror(first_lane), first_y, 0.16)
 
-# enable inverter
-enable_x = right - span(finger("enable_p")[1], 2)
-enable_columns, enable_gates = mos("pmos", "enable_p", 2, enable_x, y4)
-mos("nmos", "enable_n", 2, enable_x, y3)
-chain_gates(enable_gates, y4 + 0.6, y3)
-iso_bar = first_pad
-gate_bar(enable_gates, iso_bar, iso_bar)
-contact(enable_columns[1], iso_bar)
-via1(enable_columns[1], iso_bar)
-vline("m1", enable_columns[1], vdd_rails[-1], y4, 0.16)
-vline("m1", enable_columns[1], y3 + 0.3, vss_rails[-1], 0.16)
-enable_join = sae_pad
-for x in (enable_columns[0], enable_columns[2]):
-    vline("m1", x, y4 + 0.6, y3, 0.16)
-    via1(x, enable_join)
-hline("m2", enable_columns[0], enable_columns[2], enable_join, 0.2)
-vline("m2", enable_columns[1], enable_pad, enable_join, 0.2)
+# SAE from the left edge straight across to the nand, over the driver
+route("m2", [(sae_lane, saed_y), (sae_lane, upper_y)], 0.2)
+hline("m2", 0, nand_sae, upper_y, 0.2)
+sae_pin_y = upper_y
 
-# ISOB inverter
-isob_columns, isob_gates = mos("nmos", "isob_n", 1, 0.9, y2)
-mos("pmos", "isob_p", 1, 0.9, y1)
-chain_gates(isob_gates, y2 + 0.3, y1)
-isob_source, isob_column = isob_columns
-pass_pad = y2 + 0.3 + 0.35
-contact(isob_column - 0.38, pass_pad, narrow=True)
-via1(isob_column - 0.38, pass_pad, narrow=True)
-box("m1", isob_column - 0.86, pass_pad - 0.145, isob_column - 0.275, pass_pad + 0.145)
-route("m2", [(pass_link, pass_y), (pass_lane, pass_y), (pass_lane, pass_pad), (isob_column - 0.38, pass_pad)], 0.2)
-vline("m1", isob_column, y2 + 0.3, y1, 0.16)
-vline("m1", isob_source, vss_rails[-1], y2, 0.16)
-
-# hold pair
-hold_width, hold_length = finger("hold_n")
-hold_x = right - span(hold_length, 2, hold_width)
-hold_columns, hold_gates = mos("nmos", "hold_n", 2, hold_x, y2)
-mos("pmos", "hold_p", 2, hold_x, y1)
-chain_gates(hold_gates, y2 + 0.3, y1)
-isob_hold, hold_supply, iso_hold = hold_columns
-iso_pad = pass_pad
-isob_pad = y1 - 0.35
-contact(middle(hold_gates[0]) + 0.105, iso_pad, narrow=True)
-via1(middle(hold_gates[0]) + 0.105, iso_pad, narrow=True)
-box("m1", middle(hold_gates[0]), iso_pad - 0.145, middle(hold_gates[0]) + 0.455, iso_pad + 0.145)
-contact(middle(hold_gates[1]) - 0.1, isob_pad, narrow=True)
-hline("m1", isob_hold, middle(hold_gates[1]) - 0.1 + 0.08, isob_pad, 0.16)
-# the kit's dog-bone heads keep their metal1 0.02 um inside the active
-for x in (isob_hold, iso_hold):
-    vline("m1", x, y2 + 0.2, y1 + 0.1, 0.16)
-vline("m1", hold_supply, vss_rails[-1], y2 + 0.1, 0.16)
-via1(iso_hold, iso_pad)
-route("m2", [(middle(hold_gates[0]) + 0.105, iso_pad), (iso_hold, iso_pad), (iso_hold, iso_bar), (enable_columns[1], iso_bar)], 0.2)
+# ISO down to the nand
+iso_lane = nand_iso
+hline("m2", iso_out, iso_lane + 0.1, iso_low, 0.29)
+vline("m2", iso_lane, saed_y, iso_low, 0.2)
 
 # isolation switches, each a column of dummy, switch and dummy on one diffusion
 # The kit's devices stand on their side with their contact heads overlapping, so
@@ -736,7 +794,7 @@ route("m2", [(middle(hold_gates[0]) + 0.105, iso_pad), (iso_hold, iso_pad), (iso
 # and the gate-side dummy its head with the switch's other side. The three
 # gate lines run straight across both columns, so both switches and all four
 # dummies hang on the same ISO and ISOB poly, with mirrored pads at both ends.
-column_y = y1 + 0.6 + 0.3
+column_y = p2_top + 0.3
 columns = {"PAIRP": inp_x, "PAIRN": inn_x}
 dummy_w, dummy_l = finger("isolation_dummy")
 switch_w, switch_l = finger("isolation")
@@ -770,49 +828,53 @@ for sign in (-1, 1):
     route("poly", [(joint_x, levels["dummy"]), (joint_x, levels["bitline_dummy"])], 0.2)
     contact(joint_x, levels["dummy"])
 
-# ISO and ISOB out to the pads
-iso_lane = iso_column + 0.17
-via1(iso_column, y3 + 0.15)
-route("m2", [(iso_column, y3 + 0.15), (iso_lane, y3 + 0.15), (iso_lane, levels["switch"]), (iso_x, levels["switch"])], 0.2)
-route("m1", [(isob_column, y1 + 0.6), (isob_column, levels["dummy"]), (isob_x, levels["dummy"])], 0.16)
-box("m1", isob_x, levels["dummy"] - 0.13, isob_column + 0.08, levels["dummy"] + 0.13)
-hold_lane = mirror(iso_lane)
-route("m2", [(iso_hold, iso_pad), (hold_lane, iso_pad), (hold_lane, levels["switch"]), (mirror(iso_x), levels["switch"])], 0.2)
-route("m1", [(isob_hold, y1 + 0.2), (isob_hold, levels["dummy"]), (mirror(isob_x), levels["dummy"])], 0.16)
-box("m1", isob_hold - 0.08, levels["dummy"] - 0.13, mirror(isob_x), levels["dummy"] + 0.13)
+# ISO up to the right-hand pad, ISOB up to the left-hand joint
+# ISO is driven from the right and ISOB from the left, and each takes a
+# mirrored stub on the other side down to the top of the chain, so that both
+# pair gate lines see the same ISO and ISOB wiring where the switches release
+# their charge.
+route("m2", [(iso_out, iso_low), (iso_out, levels["switch"]), (mirror(iso_x), levels["switch"])], 0.2)
+route("m2", [(mirror(iso_out), p2_top), (mirror(iso_out), levels["switch"]), (iso_x, levels["switch"])], 0.2)
+vline("m2", pass_isob, n2 + finger("pass_n")[0] / 2, levels["dummy"], 0.2)
+vline("m2", mirror(pass_isob), p2_top, levels["dummy"], 0.2)
+for x in (pass_isob, mirror(pass_isob)):
+    via1(x, levels["dummy"])
+hline("m1", isob_x, pass_isob, levels["dummy"], 0.26)
+hline("m1", mirror(pass_isob), mirror(isob_x), levels["dummy"], 0.26)
 top_rail = column_y + 2.9
-vline("m1", isob_source, y1 + 0.6, top_rail, 0.16)
-# the hold pair's supply steps aside from the ISOB pad on its way up
-route("m1", [(hold_supply, y1 + 0.2), (hold_supply, y1 + 0.6), (hold_supply + 0.3, y1 + 0.6), (hold_supply + 0.3, top_rail)], 0.16)
 ntap(top_rail)
-box("psd", 0.6, y1 - 0.3, WIDTH - 0.6, column_y + 2.05)
-box("nwell", 0, y1 - 0.5, WIDTH, vdd_rails[-1] + 0.74)
+box("psd", 0.6, p2 - 0.3, WIDTH - 0.6, column_y + 2.05)
+box("nwell", 0, p2 - 0.5, WIDTH, vdd_rails[-1] + 0.74)
 
-# metal3 plates over the cells on both sides, the left one on VSS and the
-# right one on VDD through the edge straps
-# The pass gate and the first inverter switch while the switches still
-# conduct, and 0.05 fF from their lanes to one pair gate line alone made most
-# of the drawn core's systematic offset before the plates were added.
-plate_low = saed_join + 0.4
-plate_high = pass_pad + 0.3
-for sign, strap in ((-1, vss_x), (1, vdd_x)):
-    inner = c + sign * (c - pass_lane - 0.2)
-    outer = c + sign * (c - 0.95)
-    box("m3", inner, plate_low, outer, plate_high)
-    box("m3", strap, plate_low + 0.5, outer, plate_low + 0.8)
-
-# SAED down both edges to the latch
-# The left line ends where the right one meets the driver, so that both run
-# the same length beside the pair gate lines.
-for x in (sae_x, mirror(sae_x)):
-    vline("m3", x, sae_bar, saed_join, 0.2)
+# SAED up both sides to the driver's stacks
+# Through the latch the lines keep midway between the supply straps and the
+# latch's drain risers, and above it midway between the straps and the
+# preamplifier's output risers.
+line_x = 1.15
+for sign in (-1, 1):
+    route("m3", [(c + sign * (c - sae_x), sae_bar), (c + sign * (c - line_x), sae_bar),
+                 (c + sign * (c - line_x), saed_y), (c + sign * (c - saed_stack), saed_y)], 0.2)
 
 # a VDD metal2 plate under the pair gate lines through the chain band, so that
 # no chain node sees them from below or beside
-box("m2", vdd_lane - 0.1, y0, mirror(vdd_lane - 0.1), column_y - 0.21)
-for x in columns.values():
-    for y in (y0, vdd_rails[-2]):
-        via1(x, y)
+# The plate stops short of the driver, whose nodes switch only once the
+# switches are open, and takes VDD from the ISO inverter's source column.
+plate_x = 2.0
+box("m2", plate_x, n1 + 0.05, mirror(plate_x), column_y - 0.21)
+box("m2", mirror(plate_x), p2 + 0.2, iso_left + 0.145, p2 + 0.6)
+via1(iso_left, p2 + 0.4)
+
+# metal3 shields beside the pair gate lines through the chain band, the left
+# one on VSS and the right one on VDD through the edge straps
+# Chain nodes beside the plate's edges still reached the pair gate lines over
+# it, ISO on one side and ISOB on the other, which gave about 0.3 mV of
+# systematic offset.
+shield_x = 1.9
+shield_low = saed_y + 0.4
+for sign, strap in ((-1, vss_x), (1, vdd_x)):
+    x = c + sign * (c - shield_x)
+    vline("m3", x, shield_low, column_y - 0.2, 0.2)
+    hline("m3", strap, x, shield_low + 0.1, 0.2)
 
 # pair gate lines from the quad up to the switch columns, bitlines from the top edge
 height = vdd_rails[-1] + 0.74
@@ -825,17 +887,20 @@ for name, x in (("INP", inp_x), ("INN", inn_x)):
     pin("m3", name, x, height - 0.2)
 
 # supply straps at the cell edges
+# the chain's tie reaches the strap through the pass gate's tie above it
 for y in vss_rails:
-    stack(vss_x, y)
+    if y != chain_tie:
+        stack(vss_x, y)
 for y in vdd_rails:
     stack(vdd_x, y)
-vline("m3", vss_x, vss_rails[0], vss_rails[-1], 0.3)
-vline("m3", vdd_x, vdd_stub_y, vdd_rails[-1], 0.3)
+vline("m3", vss_x, vss_rails[0], tie_high, 0.2)
+vline("m3", vdd_x, vdd_stub_y, vdd_rails[-1], 0.2)
 pin("m1", "VSS", 1.0, vss_rails[0])
 pin("m1", "VDD", 1.0, vdd_rails[-1])
 pin("m2", "PAE", 0.2, pae_y)
 pin("m2", "IBIAS", 0.2, ibias_y)
 pin("m2", "SAE", 0.2, sae_pin_y)
+pin("m2", "PRE_B", 0.2, pre_y)
 
 size = top.dbbox()
 print(f"sense_core: {size.width():.2f} x {size.height():.2f} um")
