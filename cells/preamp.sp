@@ -19,16 +19,16 @@ xb7 OUTP INN CS VSS sg13_lv_nmos w=1.8u l=0.18u ng=1
 xb8 OUTP INN CS VSS sg13_lv_nmos w=1.8u l=0.18u ng=1
 
 * triode loads
-xlp OUTP VSS VDD VDD sg13_lv_pmos w=1.2u l=1u ng=1 ; about 11 kohm at tt, long l narrows the fs to ff spread
-xln OUTN VSS VDD VDD sg13_lv_pmos w=1.2u l=1u ng=1
+xlp OUTP VSS VDD VDD sg13_lv_pmos w=1u l=1u ng=1 ; about 13 kohm at tt, long l narrows the fs to ff spread
+xln OUTN VSS VDD VDD sg13_lv_pmos w=1u l=1u ng=1
 
 * tail, four bias units
-* Each unit is 0.9 times the bias diode's, because the tail's drain sits 0.4 V or
-* more above the diode's and the long channel still gains about 3.5 % per 100 mV.
-xt1 CS VBN TAIL VSS sg13_lv_nmos w=1.8u l=1u ng=1 ; long l for output resistance
-xt2 CS VBN TAIL VSS sg13_lv_nmos w=1.8u l=1u ng=1
-xt3 CS VBN TAIL VSS sg13_lv_nmos w=1.8u l=1u ng=1
-xt4 CS VBN TAIL VSS sg13_lv_nmos w=1.8u l=1u ng=1
+* Each unit is 0.75 times the bias diode's, for 15 to 19 uA in all. Less current
+* with narrower loads keeps the same drop and gain and saves static sense energy.
+xt1 CS VBN TAIL VSS sg13_lv_nmos w=1.5u l=1u ng=1 ; long l for output resistance
+xt2 CS VBN TAIL VSS sg13_lv_nmos w=1.5u l=1u ng=1
+xt3 CS VBN TAIL VSS sg13_lv_nmos w=1.5u l=1u ng=1
+xt4 CS VBN TAIL VSS sg13_lv_nmos w=1.5u l=1u ng=1
 
 * enable switch
 * The switch sits below the tail so that its gate sees the full supply, which
