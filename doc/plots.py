@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Curves of the datasheet, from the sense, model, offset and preamp runs in one folder (build/plots).
+"""Curves of the datasheet, from the sense, model, offset and preamp runs in one folder (build/plots),
+and the enable order from the sense run's waveforms.
 
 Every input is read and checked before anything is drawn, so a missing or
 unreadable run leaves the pictures as they were and exits non-zero.
@@ -18,6 +19,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import model as column_model  # noqa: E402
+import sense_measure  # noqa: E402
+from column_measure import column, crossings, read_table  # noqa: E402
 
 SENSE_CORNERS = ("tt", "ss_cold", "ff_hot")
 SPLITS = (0.02, 0.03, 0.05, 0.1, 0.2)
@@ -26,6 +29,11 @@ SAMPLES = 30
 PREAMP_CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
 DROOPS = (0.0, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3)
 GAIN_MINIMUM = 2
+ENABLE_CORNER = "ss_cold"
+ENABLE_SPLIT = 0.05
+ENABLE_TRACES = (("v(sae)", "SAE"), (sense_measure.ISO, "ISO"), (sense_measure.SAED, "SAED"),
+                 ("v(outp)", "OUTP"), ("v(outn)", "OUTN"))
+ENABLE_WINDOW = (-100e-12, 800e-12)
 TIMEOUT = 300
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -164,6 +172,30 @@ def offset_sets(run, corners=OFFSET_CORNERS, samples=SAMPLES):
 
 # model
 
+def enable_waves(run, corner=ENABLE_CORNER, split=ENABLE_SPLIT):
+    """The first decision of a sense run around SAE's rise and fall: for each edge, the
+    time from the edge and each trace inside the window, and the run's enable figures."""
+    path = os.path.join(run, "spec", "sense", f"{corner}_split_{split:g}", "sense.dat")
+    if not os.path.isfile(path):
+        raise PlotError(f"{path}: missing")
+    try:
+        columns = read_table(path)
+        time, sae = column(columns, "time"), column(columns, "v(sae)")
+        half = max(column(columns, "v(vdd)")) / 2
+        traces = {label: column(columns, name) for name, label in ENABLE_TRACES}
+        figures = sense_measure.measure(columns)
+    except ValueError as error:
+        raise PlotError(f"{path}: {error}") from None
+    rises, falls = crossings(time, sae, half, +1), crossings(time, sae, half, -1)
+    if not rises or not falls or falls[0] < rises[0]:
+        raise PlotError(f"{path}: no rise and later fall of SAE")
+    edges = {}
+    for name, edge in (("rise", rises[0]), ("fall", falls[0])):
+        inside = [i for i, t in enumerate(time) if ENABLE_WINDOW[0] <= t - edge <= ENABLE_WINDOW[1]]
+        edges[name] = ([time[i] - edge for i in inside], {label: [wave[i] for i in inside] for label, wave in traces.items()})
+    return edges, figures
+
+
 def model_delay(text, where):
     """Sense delay that the model's read testbench prints."""
     try:
@@ -274,6 +306,23 @@ def draw_gain(plt, gains, path):
     save(plt, fig, path)
 
 
+def draw_enable(plt, waves, path):
+    edges, figures = waves
+    fig, axes = plt.subplots(1, 2, figsize=(8.0, 3.6), dpi=100, sharey=True)
+    styles = {"SAE": "k-", "ISO": "C0-", "SAED": "C3-", "OUTP": "C2--", "OUTN": "C1--"}
+    titles = {"rise": f"SAE rises: ISO {figures['order_rise_ps']:.0f} ps before SAED",
+              "fall": f"SAE falls: SAED {figures['order_fall_ps']:.0f} ps before ISO"}
+    for axis, name in zip(axes, ("rise", "fall")):
+        time, traces = edges[name]
+        for label, wave in traces.items():
+            axis.plot([1e12 * t for t in time], wave, styles[label], label=label, linewidth=1.2)
+        axis.set_title(titles[name], fontsize=9)
+        axis.set_xlabel(f"time from SAE {name} (ps)")
+    axes[0].set_ylabel("V")
+    axes[0].legend(fontsize=8, loc="center right")
+    save(plt, fig, path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet curves from the runs in a folder.")
     parser.add_argument("runs", help="folder holding the sense, model, offset and preamp runs")
@@ -288,6 +337,7 @@ def main(argv=None):
         offsets = offset_sets(os.path.join(runs, "offset"))
         gains = sweep(read_values(os.path.join(runs, "preamp", "spec", "values.csv")),
                       "preamp_gain_droop", "droop", PREAMP_CORNERS, DROOPS)
+        waves = enable_waves(os.path.join(runs, "sense"))
         plt = pyplot()
     except (PlotError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
@@ -296,7 +346,8 @@ def main(argv=None):
     # drawn beside the pictures first, so that a failed drawing replaces none of them
     pictures = (("sense_delay_split.png", draw_sense, (transistors, model)),
                 ("offset_histogram.png", draw_offsets, (offsets,)),
-                ("preamp_gain_cm.png", draw_gain, (gains,)))
+                ("preamp_gain_cm.png", draw_gain, (gains,)),
+                ("enable_order.png", draw_enable, (waves,)))
     try:
         for name, draw, data in pictures:
             draw(plt, *data, os.path.join(arguments.out, name + ".new"))
@@ -318,6 +369,9 @@ def main(argv=None):
               f"{min(values):.2f} to {max(values):.2f} mV")
     for corner in PREAMP_CORNERS:
         print(f"preamp gain {corner}: " + ", ".join(f"{gain:.3f}" for gain in gains[corner]))
+    figures = waves[1]
+    print(f"enable order {ENABLE_CORNER}, {1e3 * ENABLE_SPLIT:g} mV: SAE to SAED {figures['enable_ps']:.1f} ps, "
+          f"ISO before SAED {figures['order_rise_ps']:.1f} ps, SAED before ISO {figures['order_fall_ps']:.1f} ps")
     return 0
 
 

@@ -189,3 +189,45 @@ def test_model_curves_known_answer(tmp_path):
     curves = plots.model_curves(tmp_path / "model", tmp_path / "work", corners=("tt",), splits=(0.05, 0.2))
     assert curves["tt"][0] == pytest.approx(95.5, rel=0.05)
     assert curves["tt"][1] < curves["tt"][0]
+
+
+# enable order from the sense run's waveforms
+
+def sense_run(tmp_path, columns):
+    from test_column_measure import write_table
+    folder = tmp_path / "sense" / "spec" / "sense" / f"{plots.ENABLE_CORNER}_split_{plots.ENABLE_SPLIT:g}"
+    folder.mkdir(parents=True)
+    write_table(folder / "sense.dat", columns)
+    return tmp_path / "sense"
+
+
+def test_enable_waves_known_answer(tmp_path):
+    sys.path.insert(0, str(ROOT / "tests"))
+    from test_sense_measure import waveforms
+    edges, figures = plots.enable_waves(sense_run(tmp_path, waveforms()))
+    assert figures["order_rise_ps"] == pytest.approx(40, abs=6)
+    assert figures["order_fall_ps"] == pytest.approx(40, abs=6)
+    for name in ("rise", "fall"):
+        time, traces = edges[name]
+        assert time[0] >= plots.ENABLE_WINDOW[0] and time[-1] <= plots.ENABLE_WINDOW[1]
+        assert set(traces) == {"SAE", "ISO", "SAED", "OUTP", "OUTN"}
+    # ISO is high 40 ps after the rise and SAED 80 ps after it, both low 100 ps before
+    def at(name, picoseconds):
+        time, traces = edges[name]
+        index = min(range(len(time)), key=lambda i: abs(time[i] - 1e-12 * picoseconds))
+        return {label: wave[index] for label, wave in traces.items()}
+
+    assert at("rise", -100)["ISO"] == 0 and at("rise", 60)["ISO"] == pytest.approx(1.2)
+    assert at("rise", 60)["SAED"] == 0 and at("rise", 100)["SAED"] == pytest.approx(1.2)
+    assert at("fall", 60)["SAED"] == 0 and at("fall", 60)["ISO"] == pytest.approx(1.2)
+
+
+def test_enable_waves_missing_run_or_trace_fails(tmp_path):
+    sys.path.insert(0, str(ROOT / "tests"))
+    from test_sense_measure import waveforms
+    with pytest.raises(plots.PlotError, match="missing"):
+        plots.enable_waves(tmp_path / "sense")
+    columns = waveforms()
+    del columns["v(xcore.saed)"]
+    with pytest.raises(plots.PlotError, match="saed"):
+        plots.enable_waves(sense_run(tmp_path, columns))
