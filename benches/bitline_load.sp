@@ -28,6 +28,6 @@ cwire_blb BLB VSS 5f
 
 * far tier: in the macro's second tier of cores the bitlines run on over the
 * near tier's core, so every column carries that line's load
-cfar_bl BL VSS 6.32f
-cfar_blb BLB VSS 6.32f
+cfar_bl BL VSS 6.38f
+cfar_blb BLB VSS 6.38f
 .ends bitline_load

@@ -36,6 +36,6 @@ cwire_clrb CLRB VSS 2f
 
 * far tier: in the macro's second tier of cores the bitlines run on over the
 * near tier's core, so every column carries that line's load
-cfar_bl BL VSS 6.32f
-cfar_blb BLB VSS 6.32f
+cfar_bl BL VSS 6.38f
+cfar_blb BLB VSS 6.38f
 .ends column

@@ -11,8 +11,8 @@ import klayout.db as db
 # device sizes per instance: width and length in um, fingers
 SIZES = {
     "pair": (1.8, 0.18, 1),
-    "load": (1.2, 1.0, 1),
-    "tail": (1.8, 1.0, 1),
+    "load": (1.0, 1.0, 1),
+    "tail": (1.5, 1.0, 1),
     "diode": (2.0, 1.0, 1),
     "switch": (2.0, 0.13, 1),
     "equalizer": (0.3, 0.13, 1),
@@ -25,15 +25,15 @@ SIZES = {
     "isolation_dummy": (0.15, 0.13, 1),
     "first_sae_n": (0.8, 0.13, 1),
     "first_saed_n": (0.15, 0.13, 1),
-    "first_p": (2.0, 0.13, 2),
-    "iso_n": (0.6, 0.13, 2),
+    "first_p": (4.0, 0.13, 2),
+    "iso_n": (1.2, 0.13, 2),
     "iso_p": (2.4, 0.13, 2),
     "pass_n": (0.6, 0.13, 1),
     "pass_p": (1.2, 0.13, 1),
     "enable_n": (3.2, 0.13, 2),
-    "enable_sae_p": (0.8, 0.13, 1),
+    "enable_sae_p": (1.6, 0.13, 2),
     "enable_iso_p": (0.3, 0.13, 1),
-    "saed_n": (1.2, 0.13, 4),
+    "saed_n": (1.5, 0.13, 4),
     "saed_p": (4.0, 0.13, 4),
 }
 
@@ -229,8 +229,9 @@ tail_half = finger("tail")[0] / 2
 tail_left = c - half / 2 - 0.21 - tail_half
 dummy_finger = 0.5
 dummy_left = tail_left - 0.56 - dummy_finger
-tail_x = tail_left + 0.2
 cs_x = tail_left + tail_half - 0.2
+# source straps at a fixed metal2 spacing from the drain straps
+tail_x = cs_x - 0.5
 src_x = c - 0.3
 ibias_x = c + 0.3
 
@@ -632,8 +633,8 @@ box("nwell", 0, rail + 0.45, WIDTH, vdd_rails[-1] + 0.74)
 # the right. SAE crosses both pair gate lines once, straight, and first crosses
 # in metal1 under the VDD plate.
 y0 = vdd_rails[-1]
-p1 = y0 + 0.95
-p1_top = p1 + finger("enable_sae_p")[0] + 0.25 + finger("enable_iso_p")[0]
+p1 = y0 + 0.85
+p1_top = p1 + finger("first_p")[0]
 saed_y = p1_top + 0.335
 join_y = saed_y + 0.47
 upper_y = join_y + 0.44
@@ -683,14 +684,16 @@ via1(first_lane, first_low, narrow=True)
 
 # saed driver, four fingers astride the centre line
 _, saed_l = finger("saed_p")
-drv_columns, drv_gates = mos("pmos", "saed_p", 4, c - span(saed_l, 4) / 2, p1)
+# the pmos stands at the top of the row, so the gates and the SAED columns stay short
+drv_y = p1_top - finger("saed_p")[0]
+drv_columns, drv_gates = mos("pmos", "saed_p", 4, c - span(saed_l, 4) / 2, drv_y)
 mos("nmos", "saed_n", 4, c - span(saed_l, 4) / 2, n1)
-poly_between(drv_gates, p1, n1)
+poly_between(drv_gates, drv_y, n1)
 for x in drv_columns[0::2]:
-    vline("m1", x, y0, p1, 0.16)
+    vline("m1", x, y0, drv_y, 0.16)
     vline("m1", x, n1, chain_tie, 0.16)
 for x in drv_columns[1::2]:
-    vline("m1", x, p1, n1, 0.16)
+    vline("m1", x, drv_y, n1, 0.16)
 
 # saed out to both lines and back to the nor
 # The two stacks stand mirrored just outside the VDD plate.
@@ -701,23 +704,29 @@ for x in (saed_stack, mirror(saed_stack)):
 route("m1", [(saed_stack, saed_y), (saed_stack, upper_y), (saed_contact, upper_y)], 0.16)
 
 # enable_b = nand(sae, iso), iso next to the output in the nmos stack
-# The iso pmos stands above the sae one with its gate clear of that device's
-# diffusion, because the two widths cannot share a contact head.
+# The sae pmos is two fingers about enable_b, which keeps that node's drain
+# small, and its second gate reaches the first on a bar below the device,
+# because the nand's iso gate takes the straight way up. The iso pmos stands
+# above it with its gate clear of that second gate's end, and both sit at the
+# top of the row to keep enable_b short.
 nand_x = 4.51
 (nand_vss, _, nand_out), nand_gates = mos("nmos", "enable_n", 2, nand_x, n1)
-sae_p_w, sae_p_l = finger("enable_sae_p")
-(nand_vdd, nand_eb), _ = mos("pmos", "enable_sae_p", 1, nand_x, p1)
-# the iso device's gate keeps the 0.07 um rule from the sae device's diffusion
-iso_p_x = nand_x + span(sae_p_l, 1) + 0.07 - 0.34
-iso_p_y = p1 + sae_p_w + 0.25
+sae_p_w, _ = finger("enable_sae_p")
+iso_p_y = p1_top - finger("enable_iso_p")[0]
+sae_p_y = iso_p_y - 0.54 - sae_p_w
+(nand_vdd, nand_eb, nand_vdd3), sae_p_gates = mos("pmos", "enable_sae_p", 2, nand_x, sae_p_y)
+poly_between(sae_p_gates, sae_p_y - 0.32, sae_p_y)
+box("poly", sae_p_gates[0][0], sae_p_y - 0.32, sae_p_gates[1][1], sae_p_y - 0.14)
+iso_p_x = nand_x + 0.54
 (nand_eb2, nand_vdd2), iso_p_gate = mos("pmos", "enable_iso_p", 1, iso_p_x, iso_p_y)
-box("poly", nand_gates[0][0], p1, nand_gates[0][1], n1)
+box("poly", nand_gates[0][0], sae_p_y, nand_gates[0][1], n1)
 poly_between(iso_p_gate, iso_p_y, n1 - 0.18)
 box("poly", nand_gates[1][0], iso_p_y + finger("enable_iso_p")[0] + 0.18, iso_p_gate[0][1], n1 - 0.17)
-vline("m1", nand_vdd, y0, p1, 0.16)
+vline("m1", nand_vdd, y0, sae_p_y, 0.16)
+vline("m1", nand_vdd3, y0, sae_p_y, 0.16)
 vline("m1", nand_vdd2, y0, iso_p_y, 0.16)
 vline("m1", nand_vss, n1, chain_tie, 0.16)
-box("m1", nand_eb - 0.08, p1, nand_eb2 + 0.08, iso_p_y)
+box("m1", nand_eb - 0.08, sae_p_y, nand_eb2 + 0.08, iso_p_y)
 enable_pad = mirror(saed_stack)
 box("poly", drv_gates[0][0], join_y - 0.1, enable_pad, join_y + 0.1)
 contact(enable_pad, join_y)
