@@ -17,11 +17,16 @@ build/rtl/column_top.vvp: $(TB) $(RTL)
 	iverilog -g2012 -Wall -o $@ $(TB) $(RTL)
 
 # drawn core, never committed
+# The kit's PCell library writes its preprocessed modules under fixed names in
+# the temporary folder and deletes them again, so builds that run at the same
+# time each get a folder of their own.
 gds:
-	$(KLAYOUT) -r layout/sense_core.py
+	folder=$$(mktemp -d) && status=0 && TMPDIR=$$folder $(KLAYOUT) -r layout/sense_core.py || status=1; \
+	rm -rf $$folder; exit $$status
 
 core-png: gds
-	$(KLAYOUT) -r layout/plot_core.py
+	folder=$$(mktemp -d) && status=0 && TMPDIR=$$folder $(KLAYOUT) -r layout/plot_core.py || status=1; \
+	rm -rf $$folder; exit $$status
 
 sim: rtl gds
 	$(SIGNOFF) sim signoff/column.toml column --corner $(CORNER)
