@@ -153,6 +153,21 @@ def measure(columns):
     return figures, missing
 
 
+def post(argv, name, data, measure):
+    """Entry of a bench's post script: reads the deck's waveforms from the run folder
+    (the first argument or SIGNOFF_DIR) and prints the figures, or fails with nothing
+    printed."""
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = measure(read_table(os.path.join(folder, data)))
+    except (OSError, ValueError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
+    return 0
+
+
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     try:

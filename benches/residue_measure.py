@@ -8,10 +8,9 @@ of the preamplifier outputs and of the pair gates at that moment are what the
 read before left behind.
 """
 
-import os
 import sys
 
-from column_measure import column, crossings, read_table, value_at
+from column_measure import column, crossings, post, value_at
 
 DATA = (1, 0, 1)
 PREP, PREN = "v(xdut.xcore.prep)", "v(xdut.xcore.pren)"
@@ -62,17 +61,5 @@ def measure(columns):
     }
 
 
-def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        figures = measure(read_table(os.path.join(folder, "residue.dat")))
-    except (OSError, ValueError) as error:
-        print(f"residue_measure: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(post(sys.argv, "residue_measure", "residue.dat", measure))

@@ -8,10 +8,9 @@ intended bitline levels. ISO is the isolation switches' gate and SAED the
 latch enable, both inside the core.
 """
 
-import os
 import sys
 
-from column_measure import column, crossings, read_table, value_at
+from column_measure import column, crossings, post, value_at
 
 KICKBACK_WINDOW = 1.0e-9
 SAE_EDGE = 50e-12
@@ -105,17 +104,5 @@ def measure(columns):
     }
 
 
-def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        figures = measure(read_table(os.path.join(folder, "sense.dat")))
-    except (OSError, ValueError) as error:
-        print(f"sense_measure: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(post(sys.argv, "sense_measure", "sense.dat", measure))
