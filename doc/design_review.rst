@@ -277,3 +277,50 @@ The column as signed off (both configurations passing, every binding row met on 
      - low
      - The column bench adds the charge that each enable draws into its pin, and the latch offset bench runs with a row of its own.
      - Rows sense_energy (336 fJ at tt, CI) and sense_latch_offset (6.15 and 6.46 mV, CI).
+
+Review of the isolated core
+---------------------------
+
+The column with bitline isolation (both configurations passing) was read by one reviewer with two short runs of a deck of its own: a full-swing read, one clock of precharge, then an opposite-data read with SAE 0.3 ns after the word line. No binding row failed. H1, H4 and the replica half of H5 belong to the self-timed read mode, which is not built yet, and stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - In a self-timed read the latch sees the split late and small: the switch (about 7 kOhm into the pair's gates) and the preamplifier's time constant lag it twice, so PREP - PREN at SAE 0.3 ns after the word line is 0.18 to 0.25 of the settled gain times the bitline split (schematic). A replica sized for six sigma at the bitline reads wrong.
+     - high for the mode
+     - Open. The self-timed mode budgets PREP - PREN at SAED against six times the offset sigma times the gain, on a bench with a weak cell, the replica's timing and an opposite previous read.
+     - Not built: the self-timed read mode.
+   * - H2
+     - A read remembered the one before. The switches reconnected before the latch reset, the reset kicked the preamplifier outputs above VDD and the reconnected pair gates with them, and one clock later PREP - PREN was still -168 to -248 mV and PAIRP - PAIRN 32 to 39 mV (extracted). An opposite-data read with SAE 0.3 ns after the word line reached 101 mV at the latch input against 169 mV from a settled start.
+     - high for small splits
+     - ISO is SAE or SAED and SAED is SAE and ISO, so the switches open before the latch fires and the latch resets before they reconnect, by logic. PMOS equalizers on PRE_B join the pair gates and the preamplifier outputs during precharge. The chain's falling path is sized so that the switches reconnect early in precharge (doc/failures.rst).
+     - Rows enable_order_rise and enable_order_fall (sense bench), residue_preamp and residue_pair (residue bench), read_history (history bench), all at every corner on the extracted core. The column bench prints the pair-gate residue before each read. The planted fault no_equalizers fails residue_preamp.
+   * - H3
+     - SAE to SAED took 344 ps at ss_cold (extracted), most of the sense delay, and the sense energy had 14 fJ left under its row, 120 fJ of it static over a three-clock read.
+     - medium for margin, high for the mode
+     - The chain is four stages sized for their loads, with the SAED lines off the supply straps. The tail's on-time cannot shrink while reads take three clocks, so the static share falls only in the self-timed mode. A narrower tail with narrower loads keeps the gain and pays for the chain's falling path.
+     - Row enable_delay (sense bench, every corner). Row sense_energy with its margin in the README. The tail switched off between reads belongs to the self-timed mode, not built.
+   * - H4
+     - The model would be optimistic for an early SAE: its bitline leaves out the pair gates behind the switches, it drives the preamplifier from the bitline split through one pole and samples at SAE, while the core freezes the pair gates as ISO rises and fires at SAED. Every agreement row is at a settled split.
+     - medium
+     - Open. The self-timed mode adds the switch pole and the pair-gate capacitance to the model's bitline, freezes the pair at ISO, samples at SAED, and adds an agreement row at SAE 0.3 ns after the word line.
+     - Not built: the self-timed read mode.
+   * - H5
+     - The far-tier load of 4.45 fF a line was computed for a 40.6 um core. In the macro the near tier carries no far-tier line, so one replica loaded like either tier gives the other about 1.5 times its split.
+     - low now, medium for the mode
+     - The far-tier load is 0.11 fF a micrometre of the drawn core's height, 6.38 fF a line for 58.02 um, in cells/column.sp and benches/bitline_load.sp. The replica half is open.
+     - Every bench that loads the bitlines. The replica belongs to the self-timed mode, not built.
+   * - H6
+     - The offset stretch row was met by CI's draw of 30 samples (4.75 mV at ff_hot) but not in expectation: two more draws gave 5.99 and 7.05 mV, 5.96 mV pooled over 90 samples.
+     - medium, stretch
+     - The README and the datasheet give the pooled sigma at ff_hot over CI's draw and two more fixed seeds, with its 95 % interval, beside CI's figure.
+     - `make offset-pooled` (run R7, README).
+
+The plan of these repairs was read once more before they were made. That reading found that an energy aim for the tail's on-time cannot be met while reads take three clocks and PAE must not rise on floating bitlines, that chains of equal depth order the edges by skew alone, that LVS of an assembled column refuses the ideal wire capacitors of cells/column.sp, that the bitcell's width is bounded from below by half the core's width, and that a fault aimed at the read-history search would rerun the costliest bench at every corner. The plan was changed for each, and the fault without equalizers is aimed at the short residue bench.

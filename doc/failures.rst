@@ -21,7 +21,7 @@ The PAE switch was first placed between the common source and the tail. Its sour
 Tail current above its budget
 -----------------------------
 
-The tail carries 21.3 to 25.2 uA against 20 uA (preamp bench, all corners), because its drain sits 0.4 to 0.8 V while the bias diode sits at 0.3 to 0.37 V, and the kit's long-channel NMOS current still rises about 3.5 % per 100 mV. A longer channel barely helps. This is open. It raises the tail's share of the sense energy by about 17 %, which the sense energy row still absorbs.
+The tail carried 21.3 to 25.2 uA against 20 uA (preamp bench, all corners), because its drain sits 0.4 to 0.8 V while the bias diode sits at 0.3 to 0.37 V, and the kit's long-channel NMOS current still rises about 3.5 % per 100 mV. A longer channel barely helps. The tail units are now 1.5 um wide against the diode units' 2 um, with the triode loads narrowed from 1.33 to 1 um so that the drop across them, and with it the gain and the pair's drain-source voltage, stays as it was. The tail carries 15.4 to 18.9 uA (preamp bench, schematic), inside the budget at every corner, and the sense energy falls by about 12 fJ (entry below on the sense energy of the ordered chain).
 
 Output latch loaded the sense latch by its state
 ------------------------------------------------
@@ -127,3 +127,42 @@ Record testbench read every 1 mV read as unknown
 
 The model's record testbench raised and dropped the word line within one model time step at a 1 mV split, so the model's half-step check never saw it and took the read as one with no word line, which gives X. The model's bitline step now records that a cell discharged the bitlines.
 
+
+Read remembered the read before
+-------------------------------
+
+With the isolated core, the switches reconnected the pair gates about 0.2 ns before the latch reset at ss_cold, because ISO and SAED fell through chains of equal depth. The reset then kicked PREN to 1.23 V, and through the pair's gate-drain capacitance the reconnected pair gate to 1.13 V. One clock later PREP - PREN was still -168 to -248 mV and PAIRP - PAIRN 32 to 39 mV (extracted), so a small split read right after a full-swing read of the opposite data reached the latch at about 60 % of its settled value. The chain now makes ISO from SAE or SAED and SAED from SAE and ISO, so each order holds by logic at every corner, and PMOS equalizers on PRE_B join PAIRP to PAIRN and PREP to PREN during precharge (cells/isolation.sp, cells/preamp.sp). The residue bench and the read-history bench hold the result with rows of their own.
+
+Pair gates returned late after a full-swing read
+------------------------------------------------
+
+The first drawing of the ordered chain gave 5.74 mV of read history at ss_cold and 1.37 mV at fs_hot against the 1 mV row (history bench, extracted), although the schematic gave 0.60 and 0.65 mV. During a full-swing read one pair gate follows its bitline to VSS, and after SAE falls the pair gates come back to VDD only through the switches, which reconnected 0.56 ns after SAE fell at ss_cold, so the next read sensed while the pair gates still settled from 0.89 V. The equalizer between the pair gates hardly conducts at that level, since its gate is at VSS and its source and drain sit near mid supply. Four changes were tried on edited copies of the extracted netlist:
+
+1. A transmission-gate equalizer between the pair gates, which conducts at mid supply: 4.58 and 0.98 mV. It equalizes the gates but leaves them low, and the common mode still settles while the next read senses. Not kept.
+2. PMOS pull-ups to VDD on both pair gates, 0.3 um on PRE_B: 0.14 and 0.47 mV, but the pair gates' charge, about 36 fC a read, then comes from the sense supply, about 40 fJ against the 6 fJ left under the sense energy row. Not kept.
+3. Stronger equalizers on the schematic (1 um on the pair gates, 0.6 um on the outputs): 0.17 mV at ss_cold, but still 0.40 mV at fs_hot, where the latch outputs are still resetting as the next read senses. Not kept.
+4. A faster falling path of the chain: the NOR's pull-ups from 1 to 2 um, the ISO inverter's NMOS from 0.6 to 1.2 um, the NAND's SAE pull-up from 0.8 to 1.6 um and the SAED driver's NMOS from 1.2 to 1.5 um. The switches reconnect 0.34 ns after SAE falls at ss_cold instead of 0.56 ns (sense bench, extracted), and the read history falls to 0.42 mV at ss_cold and 0.63 mV at fs_hot on the redrawn core (CI). This is the design; it costs about 11 fJ a read, which the lower tail current pays (entry below).
+
+Sense energy of the ordered chain
+---------------------------------
+
+Schematic copies with wire estimates put the ordered chain about 13 fJ above the old one and the equalizers' PRE_B charge at 2 to 3 fJ, against 14 fJ left under the 350 fJ row. The first drawing gave 352.6 fJ at tt, mostly because SAE climbed past a substrate tie and under a VDD plate to reach the NAND (4.4 fF on SAE). With SAE across the pair gate lines once, straight, the plate over the SAED driver removed, and the SAED lines moved off the supply straps and the latch's drain risers (13.0 fF on SAED against 16.9 fF before), the column drew 343.8 fJ, and the faster falling path of the entry above would have taken it to 354 fJ. The tail units, at 0.75 of the bias diode's width with narrower loads, now carry 15.4 to 18.9 uA instead of 21.2 to 25.2 uA at the same gain, which saves about 12 fJ.
+
+Layout of the ordered chain
+---------------------------
+
+Three faults of the first drawing of the chain were found on the extracted core and mended before it was kept.
+
+1. The NAND's two pull-ups, of unequal width, could not share a contact head, because the narrower device's gate then passed 0.04 um from the wider one's diffusion against the 0.07 um of rule Gat.d. The narrow device now stands above the wide one with its gate 0.07 um clear.
+2. ISO reached only the right-hand switch pad and ISOB only the left-hand joint, so ISO coupled 0.064 fF to PAIRN against 0.019 fF to PAIRP and ISOB 0.076 against 0.016 fF, and the offset without mismatch was +1.35 mV at tt and +0.92 mV at ff_hot. Mirrored stubs at the pads and Metal3 shields beside the pair gate lines through the chain (VSS on the left, VDD on the right) bring it to -0.02 and -0.14 mV.
+3. Each SAED line ran 0.27 um from a latch drain riser for 5 um and took 0.82 fF from it. The lines now run midway between the supply straps and the risers, and the straps moved out to the cell edge.
+
+Model latch input off after an early precharge
+----------------------------------------------
+
+With the equalizers held on until 1 ns before the first decision of the sense bench, the model bench's latch input row gave 21.5 % at tt (schematic) against its 10 %: the transistors' PREP - PREN at SAE was 96 to 100 mV against the model's settled 116 mV, because the preamplifier had only 1 ns, about two of its time constants, to build the split. The model's agreement rows compare settled splits, so the sense bench now precharges only between its two decisions, 3 ns before the second, and the row gives 4.6 % at tt (schematic). Sensing before the preamplifier settles belongs to the self-timed mode and its model.
+
+Fault builds failed together
+----------------------------
+
+The first CI run of the ordered core found two planted faults not caught, because their builds failed: the sign-off builds the patched copies of the faults at the same time, and the kit's PCell library writes its preprocessed modules under fixed names in the temporary folder and deletes them after loading, so one KLayout deleted a file that another was loading. `make gds` and `make core-png` now give each KLayout a temporary folder of its own, and four builds at once all finish.
