@@ -69,7 +69,11 @@ set sae_half = $&half
 let level = 0.6 * supply
 set search_level = $&level
 set search_range = 0.04
-set search_stop = 3.4n
+* A start of 0 and a 10 ps bound on the internal step follow the stop time on
+* the search's tran line, because its 2 ps output step would otherwise bound
+* every internal step. Eight samples at tt and ff_hot gave the same offsets
+* and shifts under the 2 ps bound, or differed by one search step.
+set search_stop = "3.4n 0 10p"
 
 * bitlines at vdd
 set search_common = $supply_value
