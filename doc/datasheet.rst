@@ -714,7 +714,7 @@ Offset is input-referred, untrimmed and found by a binary search on the split wi
      - extracted, CI and R7
      -
      -
-     - 6.13
+     - 6.12
      -
      -
    * - 95 % interval of that sigma (mV)
@@ -768,9 +768,9 @@ Offset is input-referred, untrimmed and found by a binary search on the split wi
    * - Bitline common mode at SAE against its level, offset bench, worst of 30 (mV)
      - 3
      - extracted, CI
-     - 1.18
+     - 1.17
      -
-     - 1.87
+     - 1.88
      -
      -
    * - Systematic offset, no mismatch (mV)
@@ -784,7 +784,7 @@ Offset is input-referred, untrimmed and found by a binary search on the split wi
 
 CI runs tt and ff_hot. Run R2, which gave the other three corners for the earlier core, was not run for this core, so they hold no figure here. CI's draw meets the binding 8 mV at both corners, but the upper bound of its sigma at ff_hot, 8.15 mV, lies above it.
 
-The offset stretch row is missed by CI's draw at both corners, with 5.39 mV at tt and 6.06 mV at ff_hot against 5 mV. Run R7 draws 60 more samples at ff_hot with two other fixed seeds and pools them with CI's 30 about their common mean (benches/offset_pool.py). The pooled figure is the one to judge the design by, and the 90 samples give 6.13 mV (5.34 to 7.18 mV), whose upper bound lies under the binding 8 mV and whose lower bound lies above the stretch row's 5 mV, so the stretch row is missed in expectation. The isolated core before the ordered chain pooled 5.96 mV over 90 samples (Design review, H6), so the design's offset did not move. The schematic draws its mismatch for other devices than the extracted netlist, whose devices are numbered in another order, so its samples are another draw of the same design. The pair cannot grow without breaking the drain-source row at fs_hot, and the latch input pair cannot grow without breaking the sense energy row (Design failures, section Offset sigma above the stretch row).
+The offset stretch row is missed by CI's draw at both corners, with 5.39 mV at tt and 6.06 mV at ff_hot against 5 mV. Run R7 draws 60 more samples at ff_hot with two other fixed seeds and pools them with CI's 30 about their common mean (benches/offset_pool.py). The pooled figure is the one to judge the design by, and the 90 samples give 6.12 mV (5.34 to 7.18 mV), whose upper bound lies under the binding 8 mV and whose lower bound lies above the stretch row's 5 mV, so the stretch row is missed in expectation. The isolated core before the ordered chain pooled 5.96 mV over 90 samples (Design review, H6), so the design's offset did not move. The schematic draws its mismatch for other devices than the extracted netlist, whose devices are numbered in another order, so its samples are another draw of the same design. The pair cannot grow without breaking the drain-source row at fs_hot, and the latch input pair cannot grow without breaking the sense energy row (Design failures, section Offset sigma above the stretch row).
 
 The mean of the 30 samples is -1.49 mV at tt and -1.75 mV at ff_hot (CI). Run P4, from which the histogram is drawn, is CI's own samples at tt and ff_hot, which `make plots` would draw again with the same seeds, and gives 5.39 and 6.06 mV.
 
@@ -1562,7 +1562,7 @@ Every binding row of the specification is met on the extracted core. The offset 
      - Limit
      - Cause
    * - Offset sigma, stretch
-     - 5.39 mV at tt and 6.06 mV at ff_hot over 30 samples (extracted, CI). 6.13 mV at ff_hot over 90 samples (extracted, CI and R7).
+     - 5.39 mV at tt and 6.06 mV at ff_hot over 30 samples (extracted, CI). 6.12 mV at ff_hot over 90 samples (extracted, CI and R7).
      - 5 mV, specification, stretch
      - The pair cannot grow without breaking the drain-source row at fs_hot, and the latch input pair cannot grow without breaking the sense energy row (Offset).
    * - Output latch
@@ -1622,4 +1622,4 @@ Runs
      - ``signoff sim signoff/column.toml preamp --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --at droop=0,0.05,0.1,0.15,0.2,0.25,0.3 --out build/plots/preamp``
      - schematic
 
-Runs P1 to P5 are the steps of ``make plots``, and they were made in the CI clone of this revision.
+Runs P1 to P5 are the steps of ``make plots``, and they were made in the CI clone of this revision. R3, R4 and P1 to P5 ran before the offset bench bounded its internal step at 10 ps instead of 2 ps, a change under which eight samples at tt and ff_hot gave the same thresholds or thresholds one search step (0.04 mV) apart. CI and R7 ran with the bench as it is.

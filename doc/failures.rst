@@ -59,7 +59,7 @@ The offset budget is the pair's sigma and the latch's divided by the preamplifie
 2. Eight fingers of 1.8/0.18 um a side, the same area as before. The kit draws a length and width deviation for each finger, so more fingers average it (3.42 mV), and the narrower fingers raise the pair's gate-source voltage, so the drain-source voltage at fs_hot rose from 5.47 to 5.79 kT/q. With six latch input fingers of 1.5/0.15 um a side the whole path gave 5.34 mV at ff_hot over 60 samples (schematic).
 3. Eight fingers of 2.2/0.18 um a side and six latch input fingers of 2/0.15 um a side: 4.79 mV at ff_hot over 60 samples (schematic), but the drain-source voltage at fs_hot falls back to 5.46 kT/q and the latch draws 13 fJ more a read, with the sense energy already above its row (entry below). Not kept.
 
-The design keeps the pair of the second change with the latch input fingers of 1/0.15 um that the sense energy allows. On the extracted core of this revision CI's draw of 30 samples gives 5.39 mV at tt and 6.06 mV at ff_hot, and CI's draw pooled with two more fixed seeds gives 6.13 mV over 90 samples at ff_hot (95 % interval 5.34 to 7.18 mV, make offset-pooled). The stretch row is therefore missed in expectation, while the binding 8 mV row holds with the interval's upper bound. The isolated core before the ordered chain pooled 5.96 mV over 90 samples, and its CI draw of 4.75 mV met the stretch row by chance. The pair cannot grow without breaking the drain-source row at fs_hot, and the latch cannot grow without breaking the sense energy row, which now has 6.8 fJ left. The offset stretch row stands in signoff/pending.
+The design keeps the pair of the second change with the latch input fingers of 1/0.15 um that the sense energy allows. On the extracted core of this revision CI's draw of 30 samples gives 5.39 mV at tt and 6.06 mV at ff_hot, and CI's draw pooled with two more fixed seeds gives 6.12 mV over 90 samples at ff_hot (95 % interval 5.34 to 7.18 mV, make offset-pooled). The stretch row is therefore missed in expectation, while the binding 8 mV row holds with the interval's upper bound. The isolated core before the ordered chain pooled 5.96 mV over 90 samples, and its CI draw of 4.75 mV met the stretch row by chance. The pair cannot grow without breaking the drain-source row at fs_hot, and the latch cannot grow without breaking the sense energy row, which now has 6.8 fJ left. The offset stretch row stands in signoff/pending.
 
 Sense energy over its limit with the isolation
 ----------------------------------------------

@@ -60,10 +60,10 @@ Every binding row is met on the extracted core at every corner. The kickback str
 | Offset sigma at ff_hot (mV) | Samples | Sigma | 95 % interval |
 |---|---|---|---|
 | extracted, CI's draw | 30 | 6.06 | 4.83 to 8.15 |
-| extracted, CI's draw and two more (R7) | 90 | 6.13 | 5.34 to 7.18 |
+| extracted, CI's draw and two more (R7) | 90 | 6.12 | 5.34 to 7.18 |
 | schematic (R3) | 30 | 4.63 | 3.69 to 6.22 |
 
-At tt CI's draw gives 5.39 mV (4.29 to 7.24 mV). The pooled figure is the one to judge the design by: the draws of seeds 1 and 2 give 6.25 and 5.61 mV, and all 90 samples 6.13 mV, whose upper bound of 7.18 mV lies under the binding 8 mV and whose lower bound of 5.34 mV lies above the stretch row's 5 mV. The isolated core before this revision pooled 5.96 mV over 90 samples (design review, H6), so the design's offset did not move, and CI's draw of that core (4.75 mV) met the stretch row by chance. The extracted netlist numbers its devices in another order than the schematic, so the schematic's samples are another draw of the same design, which happens to meet the stretch row at both corners (3.90 mV at tt, 3.10 to 5.24 mV). doc/failures.rst records the three changes tried for the offset stretch row and why the pair and the latch cannot grow further within the sense energy. Without mismatch the extracted core has a systematic offset of +0.02 mV at tt, +0.06 mV at ss_cold, -0.10 mV at ff_hot, +0.02 mV at sf_cold and +0.06 mV at fs_hot (R4). `make offset-corners` (R2), the offset samples at ss_cold, sf_cold and fs_hot, was not run again for this core.
+At tt CI's draw gives 5.39 mV (4.29 to 7.24 mV). The pooled figure is the one to judge the design by: the draws of seeds 1 and 2 give 6.24 and 5.61 mV, and all 90 samples 6.12 mV, whose upper bound of 7.18 mV lies under the binding 8 mV and whose lower bound of 5.34 mV lies above the stretch row's 5 mV. The isolated core before this revision pooled 5.96 mV over 90 samples (design review, H6), so the design's offset did not move, and CI's draw of that core (4.75 mV) met the stretch row by chance. The extracted netlist numbers its devices in another order than the schematic, so the schematic's samples are another draw of the same design, which happens to meet the stretch row at both corners (3.90 mV at tt, 3.10 to 5.24 mV). doc/failures.rst records the three changes tried for the offset stretch row and why the pair and the latch cannot grow further within the sense energy. Without mismatch the extracted core has a systematic offset of +0.02 mV at tt, +0.06 mV at ss_cold, -0.10 mV at ff_hot, +0.02 mV at sf_cold and +0.06 mV at fs_hot (R4). `make offset-corners` (R2), the offset samples at ss_cold, sf_cold and fs_hot, was not run again for this core.
 
 ### Rows of the project
 
@@ -76,7 +76,7 @@ At tt CI's draw gives 5.39 mV (4.29 to 7.24 mV). The pooled figure is the one to
 | PAIRP - PAIRN one clock after a full-swing read, residue bench (mV) | 1 | extracted, CI | 0.198 | 0.226 | 0.239 | 0.177 | 0.202 |
 | Read history, history bench (mV) | -1 to 1 | extracted, CI | 0.049 | 0.420 | 0.127 | 0.029 | 0.625 |
 | Bitline common mode at SAE against its intended level, sense bench (mV) | 3 | extracted, CI | 0.09 | 0.34 | 0.80 | 0.71 | 0.68 |
-| The same, offset bench, worst of 30 samples (mV) | 3 | extracted, CI | 1.18 | | 1.87 | | |
+| The same, offset bench, worst of 30 samples (mV) | 3 | extracted, CI | 1.17 | | 1.88 | | |
 | Preamplifier gain, bitlines at VDD | 2 or more | schematic, CI | 2.53 | 3.05 | 2.14 | 2.75 | 2.71 |
 | Preamplifier gain, bitlines 200 mV down | 2 or more | schematic, CI | 2.64 | 3.08 | 2.31 | 2.78 | 2.96 |
 | Pair drain-source voltage, inputs at VDD (kT/q) | 5 or more | schematic, CI | 12.4 | 17.8 | 6.7 | 17.0 | 5.6 |
@@ -107,7 +107,7 @@ Sense energy counts the supply of the sensing blocks and, at each enable pin (SA
 | Block | Thinnest margin | Where |
 |---|---|---|
 | Column | sense energy 343.2 fJ against 350 fJ (1.9 %) | tt, extracted, CI |
-| Sense path | offset sigma 6.13 mV over 90 samples against 8 mV (23 %), upper bound 7.18 mV; the stretch row's 5 mV is missed | ff_hot, extracted, CI and R7 |
+| Sense path | offset sigma 6.12 mV over 90 samples against 8 mV (23 %), upper bound 7.18 mV; the stretch row's 5 mV is missed | ff_hot, extracted, CI and R7 |
 | Enable chain | SAE to SAED 243.8 ps against 250 ps (2.5 %); ISO ahead of SAED by 51.2 ps against 30 ps | ss_cold and ff_hot, extracted, CI |
 | Read history | 0.63 mV against 1 mV | fs_hot, extracted, CI |
 | Preamplifier | gain 2.14 against 2 (7 %); drain-source voltage 5.40 kT/q against 5 (8 %) | ff_hot, schematic, CI; ff, 1.08 V, 105 C, R5 |
@@ -151,6 +151,8 @@ The thinnest figures are the pair's drain-source voltage at ff, 1.08 V, 105 C, 5
 | R5 | `make crossings` | sense bench extracted, other benches schematic |
 | R6 | `make model-record OFFSET_VALUES=build/plots/offset/spec/values.csv`, with the offset sigma at tt of the first cut's CI run (5.58 mV), 5000 reads a split, not run for this core | model |
 | R7 | `make offset-pooled` in the CI clone: the offset bench's 30 samples at ff_hot with seeds 1 and 2 (samples 10001 to 10030 and 20001 to 20030), pooled with CI's samples 1 to 30 by benches/offset_pool.py | extracted |
+
+R3 and R4 ran before the offset bench bounded its internal step at 10 ps instead of 2 ps, a change under which eight samples at tt and ff_hot gave the same thresholds or thresholds one search step (0.04 mV) apart; CI and R7 ran with the bench as it is.
 
 ## Drawn core
 
@@ -232,7 +234,7 @@ flow/run.sh takes the sequencer through the kit's stock OpenROAD flow at 1 GHz w
 | `make flow` | the sequencer through the kit's stock OpenROAD flow into build/flow |
 | `make plots` | the runs behind the datasheet's curves into build/plots, then doc/plots.py draws doc/sense_delay_split.png, doc/offset_histogram.png, doc/preamp_gain_cm.png and doc/enable_order.png |
 
-CI (`.ci/run`) installs what it needs, builds the sequencer and the drawn core from source, runs `signoff run` on each configuration in signoff/, prints signoff/pending and runs `make check`. It takes about «CIMIN» minutes on 8 cores («CISEC» s in the CI run of this revision), most of it the 60 offset runs on the extracted core, the model bench and the history bench. On this revision both configurations end in SIGNOFF PASS. The kickback stretch row is met and the offset stretch row is missed by CI's draw; signoff/pending holds it and the output latch's block budget.
+CI (`.ci/run`) installs what it needs, builds the sequencer and the drawn core from source, runs `signoff run` on each configuration in signoff/, prints signoff/pending and runs `make check`. It takes about 27 minutes on 8 cores (1627 s in the CI run of this revision), most of it the 60 offset runs on the extracted core, the model bench and the history bench. On this revision both configurations end in SIGNOFF PASS. The kickback stretch row is met and the offset stretch row is missed by CI's draw; signoff/pending holds it and the output latch's block budget.
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45 with OSDI and the d_cosim Icarus interface, Icarus Verilog, KLayout with its Python module, OpenROAD and Yosys with the stock OpenROAD flow scripts under `FLOW_HOME`, Python 3 with pytest, and the IHP SG13G2 kit under `PDK_ROOT`. `make plots` also needs matplotlib. `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure stands in signoff/pending.
 
