@@ -469,7 +469,7 @@ Electrical characteristics
      - 78.8
      - 145.5
      - 149.9
-   * - Kickback on a floating bitline (mV)
+   * - Kickback, sense bench with its gates on the bitlines (mV)
      - 5, specification, stretch
      - extracted, CI
      - 2.58
@@ -477,7 +477,7 @@ Electrical characteristics
      - 2.93
      - 2.51
      - 2.27
-   * - Kickback (mV)
+   * - Kickback, sense bench with its gates on the bitlines (mV)
      - 5, specification, stretch
      - schematic, R1
      - 4.17
@@ -542,7 +542,7 @@ Electrical characteristics
      - 5.0
      - 7.9
 
-Sense delay runs from the rise of SAE to the sense latch output, so it holds the isolation chain ahead of the latch (Operation). SAE to SAED takes up to 243.8 ps at ss_cold against its 250 ps row. The kickback stretch row is met at every corner, from 2.27 mV (fs_hot) to 2.93 mV (ff_hot) on the extracted core, and the offset stretch row is missed by CI's draw (Offset). The sense bench precharges only between its two decisions, and its equalizers release 3 ns before the second decision, so the preamplifier has settled on its split at each decision, as the model's agreement rows assume (Design failures, section Model latch input off after an early precharge).
+Sense delay runs from the rise of SAE to the sense latch output, so it holds the isolation chain ahead of the latch (Operation). SAE to SAED takes up to 243.8 ps at ss_cold against its 250 ps row. The kickback stretch row is met at every corner in the sense bench, from 2.27 mV (fs_hot) to 2.93 mV (ff_hot) on the extracted core. The bench's gates stay on the bitlines after they open and add their capacitance, so these figures lie below the kick on the column's own bitlines, which no bench of the project measures. The offset stretch row is missed by CI's draw (Offset). The sense bench precharges only between its two decisions, and its equalizers release 3 ns before the second decision, so the preamplifier has settled on its split at each decision, as the model's agreement rows assume (Design failures, section Model latch input off after an early precharge).
 
 The residue rows take PREP - PREN and PAIRP - PAIRN as the next word line crosses half supply, one clock of precharge after a full-swing read of either data, in the column under controls of the clocked timing. The read-history row is the offset search of the history bench with the nominal core, in which each decision follows a full-swing read, one clock of precharge and a split applied as PRE_B rises, with SAE 0.3 ns later. It is half the threshold after reads of 0 less the threshold after reads of 1, so a positive figure leans toward the data read before, and the mean of the two thresholds is given beside it. With the isolated core, before the equalizers and the ordered chain, the residues were -168 to -248 mV and 32 to 39 mV (Design failures, section Read remembered the read before). The column bench prints PAIRP - PAIRN before each of its reads as well. The planted fault no_equalizers leaves the equalizers out of the schematic and the drawing and is aimed at the PREP - PREN residue row.
 
@@ -885,7 +885,7 @@ Run R5 runs the shortest bench of each block once at three crossings of the rang
      - 421.6
      - 269.7
      - 174.1
-   * - Kickback, extracted (mV)
+   * - Kickback, extracted, sense bench with its gates on the bitlines (mV)
      - 2.16
      - 2.38
      - 3.05
@@ -938,7 +938,7 @@ Run R5 runs the shortest bench of each block once at three crossings of the rang
      - 0
      - 0
 
-Every block works at each crossing, and the kickback stretch row and the enable rows are met there. The thinnest figures are the pair's drain-source voltage at ff, 1.08 V, 105 C, 5.40 kT/q against 5, and SAE to SAED at ss, 1.08 V, 105 C, 246.6 ps against 250 ps.
+Every block works at each crossing. The enable rows are met there, and so is the kickback stretch row in the sense bench, whose gates on the bitlines keep its figure below the column's own. The thinnest figures are the pair's drain-source voltage at ff, 1.08 V, 105 C, 5.40 kT/q against 5, and SAE to SAED at ss, 1.08 V, 105 C, 246.6 ps against 250 ps.
 
 Drawn core
 ----------

@@ -322,5 +322,10 @@ The column with bitline isolation (both configurations passing) was read by one 
      - medium, stretch
      - The README and the datasheet give the pooled sigma at ff_hot over CI's draw and two more fixed seeds, with its 95 % interval, beside CI's figure.
      - `make offset-pooled` (run R7, README).
+   * - H7
+     - The sense bench's gates load the bitlines, so it understates the column's kickback, and its schematic 4.91 mV at ff_hot was read as met in the column.
+     - low
+     - Kickback figures name the bench and its gates.
+     - README, datasheet.
 
 The plan of these repairs was read once more before they were made. That reading found that an energy aim for the tail's on-time cannot be met while reads take three clocks and PAE must not rise on floating bitlines, that chains of equal depth order the edges by skew alone, that LVS of an assembled column refuses the ideal wire capacitors of cells/column.sp, that the bitcell's width is bounded from below by half the core's width, and that a fault aimed at the read-history search would rerun the costliest bench at every corner. The plan was changed for each, and the fault without equalizers is aimed at the short residue bench.

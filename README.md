@@ -47,15 +47,15 @@ Each figure names its view and its run. "Extracted" means the sense core drawn b
 | Offset shift for 200 mV droop, worst of 30 (mV) | 3 | extracted, CI | 0.35 | | 0.74 | | |
 | Offset shift, worst of 30 (mV) | 3 | schematic, R3 | 0.23 | | 0.86 | | |
 | Offset sigma, stretch (mV) | 5 | extracted, CI | 5.39 | | 6.06 | | |
-| Kickback on a floating bitline, stretch (mV) | 5 | extracted, CI | 2.58 | 2.35 | 2.93 | 2.51 | 2.27 |
-| Kickback, stretch (mV) | 5 | schematic, R1 | 4.17 | 3.90 | 4.91 | 4.01 | 3.77 |
+| Kickback, sense bench with its gates on the bitlines, stretch (mV) | 5 | extracted, CI | 2.58 | 2.35 | 2.93 | 2.51 | 2.27 |
+| Kickback, sense bench with its gates on the bitlines, stretch (mV) | 5 | schematic, R1 | 4.17 | 3.90 | 4.91 | 4.01 | 3.77 |
 | Model sense delay against the extracted transistors, 50 mV split (%) | 15 | model and extracted, CI | 0.73 | 1.82 | 0.30 | 1.48 | 0.90 |
 | Failed checks of the sequencer bench around the model | 0 | Icarus, CI | 0 | | | | |
 | Sequencer outputs unknown after reset (bits) | 0 | Icarus, CI | 0 | | | | |
 | Routing and DRC markers after the stock OpenROAD flow | 0 | sequencer layout, CI | 0 | | | | |
 | Worst slack of every check, slow / fast Liberty corner, 5 % derate (ns) | 0 or more | sequencer layout, CI | 0.009 / 0.119 | | | | |
 
-Every binding row is met on the extracted core at every corner. The kickback stretch row is met at every corner, on the schematic too, whose pair gates carry none of their 8 fF of wiring, with 4.91 mV at ff_hot, within 0.1 mV of the row. The offset stretch row is not: CI's draw gives 5.39 mV at tt and 6.06 mV at ff_hot against 5 mV. The offset rows run their 30 fixed-seed samples at tt and ff_hot in CI. A sigma from N samples has a 95 % interval from the chi-square distribution with N - 1 degrees of freedom, 0.80 to 1.34 times the figure for 30 samples:
+Every binding row is met on the extracted core at every corner. The kickback stretch row is met at every corner on the extracted core in the sense bench. The bench's gates stay on the bitlines after they open and add their capacitance, so the column's own bitlines see a larger kick than the sense bench gives, and no bench of the project measures kickback on them. On the schematic, whose pair gates carry none of their 8 fF of wiring, the sense bench gives 4.91 mV at ff_hot, within 0.1 mV of the row, so with the column's own bitline load the row is missed there. The offset stretch row is not: CI's draw gives 5.39 mV at tt and 6.06 mV at ff_hot against 5 mV. The offset rows run their 30 fixed-seed samples at tt and ff_hot in CI. A sigma from N samples has a 95 % interval from the chi-square distribution with N - 1 degrees of freedom, 0.80 to 1.34 times the figure for 30 samples:
 
 | Offset sigma at ff_hot (mV) | Samples | Sigma | 95 % interval |
 |---|---|---|---|
@@ -111,19 +111,19 @@ Sense energy counts the supply of the sensing blocks and, at each enable pin (SA
 | Enable chain | SAE to SAED 243.8 ps against 250 ps (2.5 %); ISO ahead of SAED by 51.2 ps against 30 ps | ss_cold and ff_hot, extracted, CI |
 | Read history | 0.63 mV against 1 mV | fs_hot, extracted, CI |
 | Preamplifier | gain 2.14 against 2 (7 %); drain-source voltage 5.40 kT/q against 5 (8 %) | ff_hot, schematic, CI; ff, 1.08 V, 105 C, R5 |
-| Isolation | kickback 2.93 mV against 5 mV | ff_hot, extracted, CI |
+| Isolation | kickback 2.93 mV against 5 mV, sense bench with its gates on the bitlines | ff_hot, extracted, CI |
 | Sense latch | offset alone 6.46 mV against 7 mV (8 %); decision 211 ps against 300 ps with 100 mV in | ff_hot and ss_cold, schematic, CI |
 | Cells | read current 29.8 uA against 20 uA; write pull 283 ps against 400 ps | ss_cold and ss_cold, schematic, CI |
 | Sequencer | recovery slack 0.009 ns | slow Liberty corner, CI |
 
 ### Crossings of the supply and temperature ranges
 
-`make crossings` (R5) runs the shortest bench of each block once at three crossings of the ranges: the cell, preamplifier and latch benches on the schematic and the sense bench on the extracted core. Every block works at each, and the kickback stretch row and the enable rows are met there.
+`make crossings` (R5) runs the shortest bench of each block once at three crossings of the ranges: the cell, preamplifier and latch benches on the schematic and the sense bench on the extracted core. Every block works at each. The enable rows are met there, and so is the kickback stretch row in the sense bench, whose gates on the bitlines keep its figure below the column's own.
 
 | Figure | ss, 1.08 V, 105 C | ff, 1.08 V, 105 C | ff, 1.32 V, -20 C |
 |---|---|---|---|
 | Sense delay, extracted (ps) | 421.6 | 269.7 | 174.1 |
-| Kickback, extracted, stretch (mV) | 2.16 | 2.38 | 3.05 |
+| Kickback, extracted, sense bench with its gates on the bitlines, stretch (mV) | 2.16 | 2.38 | 3.05 |
 | SAE to SAED, extracted (ps) | 246.6 | 157.1 | 102.9 |
 | ISO ahead of SAED / SAED ahead of ISO, extracted (ps) | 111.6 / 189.0 | 72.1 / 111.2 | 47.3 / 74.3 |
 | Output latch, SAE to DOUT, sense bench (ps) | 684.0 | 429.0 | 282.1 |
