@@ -938,7 +938,7 @@ Run R5 runs the shortest bench of each block once at three crossings of the rang
      - 0
      - 0
 
-Every block works at each crossing. The enable rows are met there, and so is the kickback stretch row in the sense bench, whose gates on the bitlines keep its figure below the column's own. The thinnest figures are the pair's drain-source voltage at ff, 1.08 V, 105 C, 5.40 kT/q against 5, and SAE to SAED at ss, 1.08 V, 105 C, 246.6 ps against 250 ps.
+Every block works at each crossing. The enable rows are met there, and so is the kickback stretch row in the sense bench. The thinnest figures are the pair's drain-source voltage at ff, 1.08 V, 105 C, 5.40 kT/q against 5, and SAE to SAED at ss, 1.08 V, 105 C, 246.6 ps against 250 ps.
 
 Drawn core
 ----------

@@ -118,7 +118,7 @@ Sense energy counts the supply of the sensing blocks and, at each enable pin (SA
 
 ### Crossings of the supply and temperature ranges
 
-`make crossings` (R5) runs the shortest bench of each block once at three crossings of the ranges: the cell, preamplifier and latch benches on the schematic and the sense bench on the extracted core. Every block works at each. The enable rows are met there, and so is the kickback stretch row in the sense bench, whose gates on the bitlines keep its figure below the column's own.
+`make crossings` (R5) runs the shortest bench of each block once at three crossings of the ranges: the cell, preamplifier and latch benches on the schematic and the sense bench on the extracted core. Every block works at each. The enable rows are met there, and so is the kickback stretch row in the sense bench.
 
 | Figure | ss, 1.08 V, 105 C | ff, 1.08 V, 105 C | ff, 1.32 V, -20 C |
 |---|---|---|---|
